@@ -1,0 +1,56 @@
+pixel levels under reset, select clip and FD capacitance
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+vref vref 0 1.1
+
+* photodiode, 20 fF at every corner
+.param pd_side = {sqrt(20e-15/sw_cap_mim_ca) - sw_cap_mim_dw*1e6}
+.param photodiode = {sw_cap_mim_ca*(pd_side + sw_cap_mim_dw*1e6)^2}
+ipd pd 0 1n
+xpd pd 0 sky130_fd_pr__cap_mim_m3_1 w={pd_side} l={pd_side}
+vphotodiode photodiode_value 0 {photodiode}
+rphotodiode photodiode_value 0 1meg
+
+vrst rst_b 0 dc {vdd} pwl(0 0 0.5u 0 0.505u {vdd})
+vsel sel 0 {vdd}
+xpixel vdd 0 vref pd col rst_b sel follower follower pixel
+xbias vdd 0 ibias col ota_bias column_bias
+vota_bias vdd ota_bias 0
+cwire_col col 0 100f
+
+.control
+set num_threads=1
+
+* vref from an ideal search: col at 0.45 V with 1 nA
+dc vref 0.8 1.6 0.002
+meas dc vref_search when v(col)=0.45
+alter vref dc=$&dc1.vref_search
+
+* levels under reset
+alter vrst dc=0
+op
+let reset_col = v(col)
+let reset_follower = v(follower)
+let photodiode_ff = 1e15*v(photodiode_value)
+echo "reset_col = $&reset_col"
+echo "reset_follower = $&reset_follower"
+echo "photodiode_ff = $&photodiode_ff"
+
+* the select clip is the highest col level that a rising fd can reach
+dc vref 0.8 $&@vdd[dc] 0.01
+meas dc select_clip max v(col)
+let clip_margin_mv = 1000*(select_clip - op1.reset_col)
+echo "clip_margin_mv = $&clip_margin_mv"
+
+* fd capacitance from the slope of a 1 nA discharge just after release
+alter vref dc=$&dc1.vref_search
+tran 10n 3u
+meas tran fd_start find v(pd) at=1u
+meas tran fd_end find v(pd) at=3u
+let c_fd_ff = 1e15*1e-9*2e-6/(fd_start - fd_end)
+echo "c_fd_ff = $&c_fd_ff"
+shell python3 $ROOT/scripts/cpu_time.py
+.endc
+.end

@@ -1,0 +1,18 @@
+* diglux pixel column
+.subckt column vdd vss ibias vtarget pd pd_ref rst_b sel ref_rst_b ref_sel az smp
++ code0 code1 code2 code3 code4 code5 cmp_clk cmp_out out
+
+* pixels
+* the feedback gate of each pixel is a port of its own and is tied to that pixel's follower here
+xpixel vdd vss vref pd col rst_b sel pixel_out pixel_out pixel
+xreference vdd vss vref pd_ref col ref_rst_b ref_sel reference_out reference_out pixel
+
+* bias and read chain
+xbias vdd vss ibias col ota_bias column_bias
+xamplifier vdd vss col vcm out az smp ota_bias cds_amp
+xcomparator vdd vss col vtarget cmp_clk cmp_out comparator
+xdac vdd vss code0 code1 code2 code3 code4 code5 vref vcm dac
+
+* estimated wire load of the column line
+cwire_col col vss 100f
+.ends column

@@ -1,0 +1,184 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=ibias}
+T {two-stage miller ota, pmos input} -420 -680 0 0 0.2 0.2 {}
+T {bias and current sources} 0 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MB
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -530 0 0 {name=l1 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 -560 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 -590 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -560 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {2 uA diode, W/L 2 keeps ibias above 0.3 V at ss cold} 60 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=MT
+W=8
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -390 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 -420 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 -450 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {tail 4 uA, two fingers of the bias unit} 60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=M7
+W=16
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l9 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 -310 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -280 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {second stage 8 uA, vsd sat under 0.2 V for 1.35 V swing} 60 -300 0 0 0.2 0.2 {}
+T {input pair, bodies on the tail} 600 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -560 0 0 {name=M1
+W=10
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -530 0 0 {name=l13 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 580 -560 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 620 -590 0 0 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 620 -560 0 0 {name=l16 sig_type=std_logic lab=tail}
+T {10 um2 lvt, headroom at 0.5 V input at ss cold, offset and 1/f} 660 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M2
+W=10
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -390 0 0 {name=l17 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 580 -420 0 0 {name=l18 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 620 -450 0 0 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 620 -420 0 0 {name=l20 sig_type=std_logic lab=tail}
+T {matches M1} 660 -440 0 0 0.2 0.2 {}
+T {mirror load} 600 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -220 0 0 {name=M3
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -250 0 0 {name=l21 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 580 -220 0 0 {name=l22 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 620 -190 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -220 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {long L for first-stage gain, low vgs for input headroom} 660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M4
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -110 0 0 {name=l25 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 580 -80 0 0 {name=l26 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -80 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {matches M3} 660 -100 0 0 0.2 0.2 {}
+T {second stage and compensation} 1200 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -560 0 0 {name=M6
+W=16
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -590 0 0 {name=l29 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1180 -560 0 0 {name=l30 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1220 -530 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -560 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {4x M4 at 4x current, no systematic offset} 1260 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -430 0 0 {name=l33 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 1200 -370 0 0 {name=l34 sig_type=std_logic lab=out}
+T {1.8 pF, GBW about 2.3 MHz at 2 uA per input device} 1260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -260 0 0 {name=RZ
+W=0.69
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -290 0 0 {name=l35 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=l36 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 1180 -260 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {about 10 kOhm nulling, zero beyond the second pole} 1260 -280 0 0 0.2 0.2 {}

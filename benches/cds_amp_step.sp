@@ -80,9 +80,7 @@ if (length(ota_current) > 0)
 end
 
 * ngspice runs backquotes through sh, whose parent is this process; /proc reports ticks of 10 ms
-let ticks = `cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs -I@ cut -d" " -f14,15 /proc/@/stat | tr " " "+"`
-let cpu_s = ticks / 100
-print cpu_s
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 
 .end

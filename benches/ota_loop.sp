@@ -153,9 +153,7 @@ if (length(ac3.reset_phase) > 0) & (length(amplify_phase) > 0)
   print phase_margin_deg
 end
 
-let ticks = `cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs -I@ cut -d" " -f14,15 /proc/@/stat | tr " " "+"`
-let cpu_s = ticks / 100
-print cpu_s
+shell python3 $ROOT/scripts/cpu_time.py
 .endc
 
 .end

@@ -1,0 +1,116 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+
+FIGURE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s.*)?$')
+SETTLED = re.compile(r'^settled ([0-9]+) (-?[0-9.]+(?:e[-+]?[0-9]+)?)$')
+CODES = 64
+
+
+class BenchError(Exception):
+    pass
+
+
+def compose(body, root, header, netlist):
+    title, rest = body.split('\n', 1)
+    rest = rest.replace('$ROOT', root)
+    rest = re.sub(r'^\.include (?!/)(\S+)', r'.include %s/\1' % root, rest, flags=re.M)
+    return '\n'.join([title, '.include %s' % header, '.include %s' % netlist, rest])
+
+
+def simulate(name, root, header, netlist, folder):
+    body = open(os.path.join(root, 'benches', name + '.sp')).read()
+    deck = os.path.join(folder, name + '.sp')
+    with open(deck, 'w') as handle:
+        handle.write(compose(body, root, header, netlist))
+    result = subprocess.run(['ngspice', '-b', deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, name + '.log'), 'w') as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError('%s: ngspice exited with %d' % (name, result.returncode))
+    return result.stdout.splitlines()
+
+
+def settled_levels(lines):
+    levels = {}
+    for line in lines:
+        match = SETTLED.match(line.strip())
+        if match:
+            levels[int(match.group(1))] = float(match.group(2))
+    if sorted(levels) != list(range(CODES)):
+        raise BenchError('code sweep gave %d of %d settled levels' % (len(levels), CODES))
+    return levels
+
+
+def ideal_code(levels, target):
+    below = [code for code, level in levels.items() if level < target]
+    return max(below) if below else 0
+
+
+def figures(lines, names):
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError('missing figures: ' + ', '.join(missing))
+    return found
+
+
+def column(root, header, netlist, folder, target):
+    ideal = ideal_code(settled_levels(simulate('code_sweep', root, header, netlist, folder)), target)
+    lines = simulate('column', root, header, netlist, folder)
+    found = figures(lines, ['code_powerup', 'code_blanking', 'span_mv', 'power_uw'])
+    report = {'ideal_code': ideal}
+    report.update(found)
+
+    # a search that missed its code voids the span, whatever the output did
+    searched = [round(found['code_powerup']), round(found['code_blanking'])]
+    report['powerup_code_error_lsb'] = abs(searched[0] - ideal)
+    report['blanking_code_error_lsb'] = abs(searched[1] - ideal)
+    if any(abs(code - ideal) > 1 for code in searched):
+        del report['span_mv']
+        print('search codes %s are not within 1 LSB of the ideal code %d' % (searched, ideal))
+    return report
+
+
+def calibration(root, header, netlist, folder, target):
+    ideal = ideal_code(settled_levels(simulate('code_sweep', root, header, netlist, folder)), target)
+    lines = simulate('calibration', root, header, netlist, folder)
+    found = figures(lines, ['code_start', 'code_searched', 'reference_error_signed_mv'])
+    searched = round(found['code_searched'])
+    return {'ideal_code': ideal, 'code_start': round(found['code_start']),
+            'code_searched': searched, 'code_error_signed_lsb': searched - ideal,
+            'code_error_lsb': abs(searched - ideal),
+            'ref_error_mv': abs(found['reference_error_signed_mv'])}
+
+
+def main(argv):
+    benches = {'column': column, 'calibration': calibration}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise BenchError('usage: column_bench.py column|calibration')
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        header = os.environ['SIGNOFF_HEADER']
+        netlist = os.environ['SIGNOFF_NETLIST']
+        folder = os.environ['SIGNOFF_DIR']
+        target = float(os.environ['SIGNOFF_VTARGET'])
+    except (KeyError, ValueError) as error:
+        raise BenchError('signoff environment incomplete: %s' % error)
+    report = benches[argv[1]](root, header, netlist, folder, target)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report['cpu_s'] = round(cpu.ru_utime + cpu.ru_stime, 2)
+    for name, value in report.items():
+        print('%s = %s' % (name, value))
+
+
+if __name__ == '__main__':
+    try:
+        main(sys.argv)
+    except (BenchError, OSError) as error:
+        print('bench failed: %s' % error)
+        sys.exit(1)

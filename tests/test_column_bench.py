@@ -1,0 +1,86 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'scripts'))
+import column_bench
+
+
+def sweep_lines(step=0.0095, offset=0.19):
+    return ['settled %d %.6f' % (code, offset + step * code) for code in range(64)]
+
+
+def test_ideal_code_known_answer():
+    levels = column_bench.settled_levels(sweep_lines())
+    assert column_bench.ideal_code(levels, 0.45) == 27
+
+
+def test_ideal_code_takes_the_largest_code_below():
+    levels = {code: 0.9 for code in range(64)}
+    levels[30] = 0.40
+    levels[40] = 0.41
+    assert column_bench.ideal_code(levels, 0.45) == 40
+    levels[30], levels[40] = 0.41, 0.40
+    assert column_bench.ideal_code(levels, 0.45) == 40
+
+
+def test_ideal_code_with_every_level_above():
+    assert column_bench.ideal_code({code: 0.5 for code in range(64)}, 0.45) == 0
+
+
+def test_sweep_missing_a_code_fails():
+    with pytest.raises(column_bench.BenchError):
+        column_bench.settled_levels(sweep_lines()[:-1])
+
+
+def test_garbled_sweep_fails():
+    lines = sweep_lines()
+    lines[5] = 'settled 5 nan'
+    with pytest.raises(column_bench.BenchError):
+        column_bench.settled_levels(lines)
+
+
+def test_figures_read_meas_and_echo_lines():
+    lines = ['code_powerup        =  2.600000e+01', 'out_max = 5.5e-01 at= 1.2e-03', 'span_mv = 680.978']
+    assert column_bench.figures(lines, ['code_powerup', 'out_max', 'span_mv']) == {
+        'code_powerup': 26.0, 'out_max': 0.55, 'span_mv': 680.978}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(column_bench.BenchError):
+        column_bench.figures(['span_mv = '], ['span_mv'])
+
+
+def test_compose_puts_models_first_and_roots_includes():
+    body = 'title line\n.include spice/column.spice\n.include /abs/file.inc\nshell $ROOT/x\n'
+    deck = column_bench.compose(body, '/root', '/run/header.spice', '/run/cells.spice')
+    assert deck.splitlines() == ['title line', '.include /run/header.spice', '.include /run/cells.spice',
+                                 '.include /root/spice/column.spice', '.include /abs/file.inc', 'shell /root/x']
+
+
+def fake_simulation(monkeypatch, outputs):
+    monkeypatch.setattr(column_bench, 'simulate', lambda name, *rest: outputs[name])
+
+
+@pytest.mark.parametrize('powerup, blanking, kept', [
+    (26, 27, True), (27, 28, True), (27, 25, False), (25, 27, False), (29, 27, False)])
+def test_column_withholds_span_when_a_search_missed(monkeypatch, powerup, blanking, kept):
+    fake_simulation(monkeypatch, {
+        'code_sweep': sweep_lines(),
+        'column': ['code_powerup = %d' % powerup, 'code_blanking = %d' % blanking,
+                   'span_mv = 650.5', 'power_uw = 40']})
+    report = column_bench.column('/root', 'h', 'n', '/run', 0.45)
+    assert ('span_mv' in report) == kept
+    assert report['powerup_code_error_lsb'] == abs(powerup - 27)
+    assert report['blanking_code_error_lsb'] == abs(blanking - 27)
+
+
+def test_calibration_signs(monkeypatch):
+    fake_simulation(monkeypatch, {
+        'code_sweep': sweep_lines(),
+        'calibration': ['code_start = 63', 'code_searched = 25', 'reference_error_signed_mv = -21.5']})
+    report = column_bench.calibration('/root', 'h', 'n', '/run', 0.45)
+    assert report['code_error_signed_lsb'] == -2
+    assert report['code_error_lsb'] == 2
+    assert report['ref_error_mv'] == pytest.approx(21.5)

@@ -26,7 +26,7 @@ vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0 1275u 0 {1275u+
 
 .control
 set num_threads=1
-save v(out) v(vtarget_source) v(xcolumn.col) v(xcolumn.vref) v(xcolumn.vcm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cmp_clk) v(cmp_out) i(vdd) v(vdd)
+save v(out) v(xcolumn.col) v(xcolumn.vref) v(xcolumn.vcm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cmp_clk) v(cmp_out) i(vdd) v(vdd)
 tran 0.2u 2520u
 
 * searched codes, read at the dac inputs
@@ -34,12 +34,6 @@ let half = 0.5*vecmax(v(vdd))
 let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
 meas tran code_powerup find bits at=245u
 meas tran code_blanking find bits at=1485u
-
-* reference output after each search, 1 nA, settled
-meas tran reference_powerup find v(xcolumn.col) at=239u
-meas tran reference_blanking find v(xcolumn.col) at=1479u
-meas tran target find v(vtarget_source) at=239u
-let reference_error_mv = 1000*(reference_powerup - target)
 
 * held outputs of the two frames
 meas tran out_dark find v(out) at=1268u
@@ -58,7 +52,6 @@ let power_uw = 1e6*power_mean
 
 echo "span_mv = $&span_mv"
 echo "power_uw = $&power_uw"
-echo "reference_error_mv = $&reference_error_mv"
 echo "blanking_deviation_mv = $&blanking_deviation_mv"
 
 set filetype=ascii

@@ -4,8 +4,8 @@ import resource
 import subprocess
 import sys
 
-FIGURE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s.*)?$')
-SETTLED = re.compile(r'^settled ([0-9]+) (-?[0-9.]+(?:e[-+]?[0-9]+)?)$')
+FIGURE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s.*)?$')
+SETTLED = re.compile(r'^settled ([0-9]+) (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$')
 CODES = 64
 
 

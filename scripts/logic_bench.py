@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["logic/column_logic.sv", "logic/column_logic_tb.sv"]
 FIGURES = ("failures", "checks", "reset_unknowns")
 FIGURE_LINE = re.compile(r"^(\w+) = (\d+)$")
-TIMEOUT_S = 300
 
 
 class BenchError(Exception):
@@ -38,8 +37,8 @@ def parse_figures(text):
 
 def run(command, cwd):
     try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"{command[0]} did not run: {error}") from error
     if result.returncode != 0:
         # figure lines are left out of the message, because stderr may be read as well

@@ -84,3 +84,9 @@ def test_calibration_signs(monkeypatch):
     assert report['code_error_signed_lsb'] == -2
     assert report['code_error_lsb'] == 2
     assert report['ref_error_mv'] == pytest.approx(21.5)
+
+
+def test_upper_case_exponent():
+    lines = sweep_lines()
+    lines[0] = 'settled 0 4.41572E-09'
+    assert column_bench.settled_levels(lines)[0] == pytest.approx(4.41572e-09)

@@ -29,7 +29,7 @@ vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0 255u 0 {255u+tr
 .control
 set num_threads=1
 save v(xcolumn.col) v(vtarget_source) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd)
-tran 0.2u 525u
+tran 2u 525u
 
 let half = 0.5*vecmax(v(vdd))
 let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)

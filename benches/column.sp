@@ -15,7 +15,9 @@ vaz az_source 0 pwl(0 0 240u 0 {240u+tr} {vdd} 260u {vdd} {260u+tr} 0 1480u 0 {1
 vsmp smp_source 0 pwl(0 0 240u 0 {240u+tr} {vdd} 1265u {vdd} {1265u+tr} 0 1480u 0 {1480u+tr} {vdd} 2505u {vdd} {2505u+tr} 0)
 
 * logic clock, reset and search requests
-vclk clk 0 pulse(0 {vdd} 10u {tr} {tr} {5u-tr} 10u)
+* the clock runs only through reset and the two searches, to save time points
+vclk clk clock_blanking pulse(0 {vdd} 10u {tr} {tr} {5u-tr} 10u 24)
+vclk_blanking clock_blanking 0 pulse(0 {vdd} 1270u {tr} {tr} {5u-tr} 10u 22)
 vreset reset 0 pwl(0 {vdd} 15u {vdd} {15u+tr} 0)
 vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0 1275u 0 {1275u+tr} {vdd} 1285u {vdd} {1285u+tr} 0)
 
@@ -27,7 +29,7 @@ vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0 1275u 0 {1275u+
 .control
 set num_threads=1
 save v(out) v(xcolumn.col) v(xcolumn.vref) v(xcolumn.vcm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cmp_clk) v(cmp_out) i(vdd) v(vdd)
-tran 0.2u 2520u
+tran 2u 2520u
 
 * searched codes, read at the dac inputs
 let half = 0.5*vecmax(v(vdd))

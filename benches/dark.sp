@@ -30,7 +30,7 @@ vref_sel ref_sel_source 0 0
 .control
 set num_threads=1
 save v(out) v(xcolumn.vcm) v(pd)
-tran 0.2u 1060u
+tran 2u 1060u
 
 * double-sampled dark output against vcm
 meas tran out_held find v(out) at=1055u

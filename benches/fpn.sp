@@ -15,7 +15,8 @@ vrst rst_b_source 0 pwl(0 0 265u 0 {265u+tr} {vdd})
 vsmp smp_source 0 pwl(0 0 240u 0 {240u+tr} {vdd} 1265u {vdd} {1265u+tr} 0)
 
 * logic clock, reset and search request
-vclk clk 0 pulse(0 {vdd} 10u {tr} {tr} {5u-tr} 10u)
+* the clock runs only through reset and the search, to save time points
+vclk clk 0 pulse(0 {vdd} 10u {tr} {tr} {5u-tr} 10u 24)
 vreset reset 0 pwl(0 {vdd} 15u {vdd} {15u+tr} 0)
 vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0)
 
@@ -27,7 +28,7 @@ vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0)
 .control
 set num_threads=1
 save v(out) v(xcolumn.vcm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd)
-tran 0.2u 1275u
+tran 2u 1275u
 
 let half = 0.5*vecmax(v(vdd))
 let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)

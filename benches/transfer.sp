@@ -32,7 +32,8 @@ vrst rst_b_source 0 pulse(0 {vdd} {first+25u} {tr} {tr} {1000u-tr} {frame})
 vsmp smp_source 0 pulse(0 {vdd} {first} {tr} {tr} {1025u-tr} {frame})
 
 * logic clock, reset and search request
-vclk clk 0 pulse(0 {vdd} 10u {tr} {tr} {5u-tr} 10u)
+* the clock runs only through reset and the search, to save time points
+vclk clk 0 pulse(0 {vdd} 10u {tr} {tr} {5u-tr} 10u 24)
 vreset reset 0 pwl(0 {vdd} 15u {vdd} {15u+tr} 0)
 vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0)
 
@@ -44,7 +45,7 @@ vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0)
 .control
 set num_threads=1
 save v(out) v(xcolumn.vcm)
-tran 0.2u 16890u
+tran 2u 16890u
 
 * held output of each frame, 7 us after the signal sample
 let held = vector(16)

@@ -59,3 +59,29 @@ Column bench saw only one cell
 Noise analyses aborted
    ngspice's .noise needs an input source with an AC value. The noise bench adds a dedicated one that drives
    nothing.
+
+DAC tap switches dead at mid-rail
+   A minimum nfet_01v8 and pfet_01v8 transmission gate measured 1.3 Mohm at half the supply at ss, 1.71 V,
+   -40 C, where the taps near 0.9 V sit. The tap and row switches are nfet_01v8_lvt and pfet_01v8_lvt, 15 to
+   40 kohm.
+
+Comparator kickback
+   A tail switch that turned on in about 1 ns moved the input pair's channel charge onto inp, 40 to 60 mV on
+   the column line. Long clock switches then coupled the clock into the tail node. The tail is now a minimum
+   switch in series with an always-on 0.42 um by 15 um limiter, and the internal nodes are equalised by a
+   complementary switch. While the decision is open the kickback is 1.5 to 6.3 mV. A 10 to 30 mV kick remains
+   at the start of precharge, after the decision is latched, and decays with the line's 1.7 ns time constant.
+
+Long devices refused by the ss models
+   pfet_01v8 and nfet_01v8 at W = 0.42 um and L = 20 um stop the ss corner with "Pclm is not positive". No
+   device in the column is longer than 15 um.
+
+Comparison in a control block wrote a file
+   In ngspice's control language ``>`` inside ``let`` is an output redirect, which left no vector. The
+   benches use ``gt``.
+
+Benches slow with the DAC in the column
+   The DAC's 511 devices made a time point about ten times dearer, and a transient step of 0.2 us capped the
+   internal step at 0.2 us, so the whole-column bench took 284 s of CPU. The benches now give 2 us as the
+   step, which moved no figure by more than 0.1 mV, and run the logic clock only through reset and the
+   searches. The whole-column bench takes 125 s at tt.

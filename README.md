@@ -68,7 +68,39 @@ MSB first. A bit is kept while cmp_out is low.
 
 ## Results
 
-RESULTS
+Every figure below comes from a transistor-level simulation of the schematic netlists (no layout is drawn yet),
+run one bench and one corner at a time with `signoff sim signoff/column.toml BENCH --corner CORNER` on the
+committed decks, with the seeds that signoff fixes. The CI's `signoff run` repeats the same decks. tt is tt,
+1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and capacitors; ff_hot is ff, 1.89 V, 85 C with
+low ones. The noise rows are taken at 85 C at each process and supply corner.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typical, function | column.span_mv | at least 300 mV | 681.6 | 687.2 | 680.4 |
+| monotonic | transfer.min_step_mv | at least 5 mV | 26.8 | 28.4 | 29.1 |
+| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 33.3 | 36.8 | 26.4 |
+| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.6 | 3.9 | 5.1 |
+| calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.24 | | |
+| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 691 | 665 | 691 |
+| power | column.power_uw | at most 120 uW at tt | 50.5 | 45.2 | 59.8 |
+| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 11.8 | | |
+| amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 78.5 | 84.8 | 75.8 |
+| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 56.9 | 54.4 | 59.2 |
+| search_powerup | column.powerup_code_error_lsb | at most 1 LSB | 1 | 0 | 0 |
+| search_blanking | column.blanking_code_error_lsb | at most 1 LSB | 0 | 1 | 0 |
+| select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330 | 98 | 525 |
+| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 129, 0 | | |
+
+The searched codes are 26 or 27 at tt, 50 or 51 at ss_cold and 9 at ff_hot, against ideal codes of 27, 50 and
+9 from a sweep of all 64 codes on the same transistors. The whole-column run at tt below shows the power-up
+search, the 1 pA frame, the blanking search and the 100 nA frame.
+
+![whole column at tt](doc/column_transient.png)
+
+The model row and the flow rows have no bench yet, and the layouts, the frame sequencer, the planted faults
+and the double-sampled logarithmic reference are not built. They are listed in `signoff/pending`. The logic
+bench checks the search around a behavioural comparator until the real-number model exists.
 
 ## Tools and commands
 

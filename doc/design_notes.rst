@@ -85,3 +85,9 @@ Benches slow with the DAC in the column
    internal step at 0.2 us, so the whole-column bench took 284 s of CPU. The benches now give 2 us as the
    step, which moved no figure by more than 0.1 mV, and run the logic clock only through reset and the
    searches. The whole-column bench takes 125 s at tt.
+
+Rows refused without a schematic path
+   The first full signoff run refused the transfer, noise, ota_loop, pixel_loop and pixel_levels rows with
+   "pixel has no schematic", although each bench ran under ``signoff sim``. signoff asks for the schematic
+   netlist of every cell when it varies a corner condition. The configuration now names the xschem netlists
+   as both the netlist and the schematic.

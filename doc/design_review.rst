@@ -40,8 +40,8 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
      - Blocks monotonic if it clips
      - Select in an isolated p-well with its body on col, 20 um wide. The follower is narrow and at the
        longest model bin, which raises its gate-source voltage to 0.17 to 0.31 V, so the reset level sits
-       about 0.2 V below the clip.
-     - ``pixel_levels.reset_col`` and ``pixel_levels.select_clip`` at ss_cold; ``transfer.min_step_mv``
+       98 mV below the clip at ss_cold and 330 mV below it at tt.
+     - ``pixel_levels.clip_margin_mv`` (own row, at least 50 mV) and ``pixel_levels.reset_col``; ``transfer.min_step_mv``
    * - R5
      - The FD budget of 4 fF for devices was false; a wide follower costs sensitivity.
      - Blocks sensitivity
@@ -106,7 +106,9 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
      - ``calibration`` at ss_cold from code 63, col at each strobe
    * - 2.1
      - After double sampling the code cancels, so a chip's logarithmic region still moves with threshold
-       and temperature and the ISP has no marker of where it lies.
+       and temperature and the ISP has no marker of where it lies. The transfer bench shows it: out at 1 nA
+       lies 398 mV above out at 1 pA at tt, 456 mV at ss_cold and 373 mV at ff_hot, with the searched code
+       holding the column at 0.45 V in each.
      - Loses the purpose of the calibration
      - A double-sampled reference frame after each search, passed to the ADC as the logarithmic reference,
        with a row on the main pixel's 1 nA output less that level. Not built yet, listed in

@@ -68,11 +68,12 @@ MSB first. A bit is kept while cmp_out is low.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic netlists (no layout is drawn yet),
-run one bench and one corner at a time with `signoff sim signoff/column.toml BENCH --corner CORNER` on the
-committed decks, with the seeds that signoff fixes. The CI's `signoff run` repeats the same decks. tt is tt,
-1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and capacitors; ff_hot is ff, 1.89 V, 85 C with
-low ones. The noise rows are taken at 85 C at each process and supply corner.
+Every figure below comes from a transistor-level simulation of the schematic netlists (no layout is drawn yet):
+the `signoff run signoff/column.toml` that `.ci/run` made on a clean clone of commit 40e003e, with the seeds that
+signoff fixes. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and capacitors; ff_hot is
+ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply corner. That run
+ended SIGNOFF OPEN, with only the rows listed in `signoff/pending` open, and its spec check took 544 s on
+8 cores.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -86,7 +87,7 @@ low ones. The noise rows are taken at 85 C at each process and supply corner.
 | power | column.power_uw | at most 120 uW at tt | 50.5 | 45.2 | 59.8 |
 | fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 11.8 | | |
 | amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 78.5 | 84.8 | 75.8 |
-| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 56.9 | 54.4 | 59.2 |
+| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 55.5 | 53.3 | 57.9 |
 | search_powerup | column.powerup_code_error_lsb | at most 1 LSB | 1 | 0 | 0 |
 | search_blanking | column.blanking_code_error_lsb | at most 1 LSB | 0 | 1 | 0 |
 | select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330 | 98 | 525 |
@@ -101,6 +102,12 @@ search, the 1 pA frame, the blanking search and the 100 nA frame.
 The model row and the flow rows have no bench yet, and the layouts, the frame sequencer, the planted faults
 and the double-sampled logarithmic reference are not built. They are listed in `signoff/pending`. The logic
 bench checks the search around a behavioural comparator until the real-number model exists.
+
+signoff runs only the benches that a row reads, so the block benches `cds_amp_step`, `comparator_decision`,
+`dac_codes` and `logic_cosim` are not run in CI. They were run with `signoff sim` at the three corners while the
+blocks were designed: the comparator's offset sigma was 4.15 mV over 10 mismatch samples at tt, its decision
+took 50 to 115 ns at 1 mV of overdrive, the DAC's step was 9.1 to 10.0 mV with a DNL under 0.04 LSB, and the
+amplifier's gain was 0.9996 to 0.9998 with an offset under 0.04 mV.
 
 ## Tools and commands
 

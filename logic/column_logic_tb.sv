@@ -94,6 +94,14 @@ module column_logic_tb;
       fail($sformatf("%s: code %0d cmp_clk %b busy %b", label, code, cmp_clk, busy));
   endtask
 
+  task automatic release_reset(string label);
+    @(negedge clk);
+    reset = 1'b0;
+    repeat (3) @(posedge clk);
+    #1;
+    check_reset_state(label);
+  endtask
+
   // one search, started by a one-clock pulse between edges
   task automatic run_search(int hidden_code, bit extra_start);
     logic [5:0] previous;
@@ -157,11 +165,7 @@ module column_logic_tb;
     repeat (2) @(posedge clk);
     #1;
     check_reset_state("reset held for two clocks");
-    @(negedge clk);
-    reset = 1'b0;
-    repeat (3) @(posedge clk);
-    #1;
-    check_reset_state("after reset release");
+    release_reset("after reset release");
 
     // every hidden code, rising then falling, with ignored extra starts
     for (int value = 0; value < 64; value++) run_search(value, value % 2 == 1);
@@ -181,11 +185,7 @@ module column_logic_tb;
     reset = 1'b1;
     #1;
     check_reset_state("reset during a search");
-    @(negedge clk);
-    reset = 1'b0;
-    repeat (3) @(posedge clk);
-    #1;
-    check_reset_state("after reset during a search");
+    release_reset("after reset during a search");
     run_search(41, 1'b0);
 
     $display("failures = %0d", failures);

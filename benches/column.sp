@@ -58,6 +58,5 @@ echo "blanking_deviation_mv = $&blanking_deviation_mv"
 
 set filetype=ascii
 write column.raw v(out) v(xcolumn.col) v(xcolumn.vref) bits
-shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -61,25 +61,28 @@ def figures(lines, names):
     return found
 
 
+def swept_ideal_code(root, header, netlist, folder, target):
+    return ideal_code(settled_levels(simulate('code_sweep', root, header, netlist, folder)), target)
+
+
 def column(root, header, netlist, folder, target):
-    ideal = ideal_code(settled_levels(simulate('code_sweep', root, header, netlist, folder)), target)
+    ideal = swept_ideal_code(root, header, netlist, folder, target)
     lines = simulate('column', root, header, netlist, folder)
     found = figures(lines, ['code_powerup', 'code_blanking', 'span_mv', 'power_uw'])
     report = {'ideal_code': ideal}
     report.update(found)
+    report['powerup_code_error_lsb'] = abs(round(found['code_powerup']) - ideal)
+    report['blanking_code_error_lsb'] = abs(round(found['code_blanking']) - ideal)
 
     # a search that missed its code voids the span, whatever the output did
-    searched = [round(found['code_powerup']), round(found['code_blanking'])]
-    report['powerup_code_error_lsb'] = abs(searched[0] - ideal)
-    report['blanking_code_error_lsb'] = abs(searched[1] - ideal)
-    if any(abs(code - ideal) > 1 for code in searched):
+    if max(report['powerup_code_error_lsb'], report['blanking_code_error_lsb']) > 1:
         del report['span_mv']
-        print('search codes %s are not within 1 LSB of the ideal code %d' % (searched, ideal))
+        print('a search code is more than 1 LSB from the ideal code %d' % ideal)
     return report
 
 
 def calibration(root, header, netlist, folder, target):
-    ideal = ideal_code(settled_levels(simulate('code_sweep', root, header, netlist, folder)), target)
+    ideal = swept_ideal_code(root, header, netlist, folder, target)
     lines = simulate('calibration', root, header, netlist, folder)
     found = figures(lines, ['code_start', 'code_searched', 'reference_error_signed_mv'])
     searched = round(found['code_searched'])

@@ -12,6 +12,10 @@ ctarget vtarget 0 1p
 xpd pd 0 sky130_fd_pr__cap_mim_m3_1 w={pd_side} l={pd_side}
 xpd_ref pd_ref 0 sky130_fd_pr__cap_mim_m3_1 w={pd_side} l={pd_side}
 
+* a small kit junction beside each, so that fd stops where a real photodiode would
+xjunction 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=0.25e-12 perim=2e-6
+xjunction_ref 0 pd_ref sky130_fd_pr__diode_pw2nd_05v5 area=0.25e-12 perim=2e-6
+
 * frame controls arrive through 1 kohm
 rrst rst_b_source rst_b 1k
 rsel sel_source sel 1k

@@ -10,12 +10,18 @@ vref vref 0 1.1
 .param photodiode = {sw_cap_mim_ca*(pd_side + sw_cap_mim_dw*1e6)^2}
 ipd pd 0 1n
 xpd pd 0 sky130_fd_pr__cap_mim_m3_1 w={pd_side} l={pd_side}
+xjunction 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=0.25e-12 perim=2e-6
+
+* a copy of the junction held at 1.5 V of reverse bias for its leakage
+vleakage leakage 0 1.5
+xleakage 0 leakage sky130_fd_pr__diode_pw2nd_05v5 area=0.25e-12 perim=2e-6
 vphotodiode photodiode_value 0 {photodiode}
 rphotodiode photodiode_value 0 1meg
 
 vrst rst_b 0 dc {vdd} pwl(0 0 0.5u 0 0.505u {vdd})
 vsel sel 0 {vdd}
-xpixel vdd 0 vref pd col rst_b sel follower follower pixel
+xpixel vdd 0 vref pd col reset_gate select_gate follower follower pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
 xbias vdd 0 ibias col ota_bias column_bias
 vota_bias vdd ota_bias 0
 cwire_col col 0 100f
@@ -27,6 +33,14 @@ set num_threads=1
 dc vref 0.8 1.6 0.002
 meas dc vref_search when v(col)=0.45
 alter vref dc=$&dc1.vref_search
+
+* codes to spare below and above the search, from the string's nominal taps of vdd/2 + code*vdd/189
+let supply = @vdd[dc]
+let code_ideal = 189*(vref_search/supply - 0.5)
+let code_spare_low = code_ideal
+let code_spare_high = 63 - code_ideal
+echo "code_spare_low = $&code_spare_low"
+echo "code_spare_high = $&code_spare_high"
 
 * levels under reset
 alter vrst dc=0
@@ -51,6 +65,12 @@ meas tran fd_start find v(pd) at=1u
 meas tran fd_end find v(pd) at=3u
 let c_fd_ff = 1e15*1e-9*2e-6/(fd_start - fd_end)
 echo "c_fd_ff = $&c_fd_ff"
+
+* junction leakage at 85 C, at this corner's process
+option temp=85
+op
+let junction_leakage_pa = -1e12*i(vleakage)
+echo "junction_leakage_pa = $&junction_leakage_pa"
 shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -2,10 +2,12 @@
 .subckt column vdd vss ibias vtarget pd pd_ref rst_b sel ref_rst_b ref_sel az smp
 + code0 code1 code2 code3 code4 code5 cmp_clk cmp_out out
 
-* pixels
+* pixels and their row drivers
 * the feedback gate of each pixel is a port of its own and is tied to that pixel's follower here
-xpixel vdd vss vref pd col rst_b sel pixel_out pixel_out pixel
-xreference vdd vss vref pd_ref col ref_rst_b ref_sel reference_out reference_out pixel
+xpixel vdd vss vref pd col reset_gate select_gate pixel_out pixel_out pixel
+xpixel_driver vdd vss rst_b sel reset_gate select_gate row_driver
+xreference vdd vss vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out pixel
+xreference_driver vdd vss ref_rst_b ref_sel ref_reset_gate ref_select_gate row_driver
 
 * bias and read chain
 xbias vdd vss ibias col ota_bias column_bias

@@ -42,10 +42,19 @@ meas tran out_dark find v(out) at=1268u
 meas tran out_bright find v(out) at=2515u
 let span_mv = 1000*(out_bright - out_dark)
 
-* held output during the blanking search
-meas tran out_blanking_max max v(out) from=1270u to=1480u
-meas tran out_blanking_min min v(out) from=1270u to=1480u
-let blanking_deviation_mv = 1000*max(abs(out_blanking_max - out_dark), abs(out_blanking_min - out_dark))
+* settled held output at each strobe of the blanking search
+let blanking_deviation_mv = 0
+let strobe = 1
+while strobe <= 6
+  meas tran strobe_time when v(cmp_clk)=half rise=$&strobe from=1270u
+  meas tran out_at_strobe find v(out) at=$&strobe_time
+  echo "blanking_strobe $&strobe $&strobe_time"
+  let deviation = 1000*abs(out_at_strobe - out_dark)
+  if deviation gt blanking_deviation_mv
+    let blanking_deviation_mv = deviation
+  end
+  let strobe = strobe + 1
+end
 
 * supply power after the ramp, bias input included
 let supply_power = -v(vdd)*i(vdd) + v(vdd)*1u

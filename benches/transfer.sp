@@ -60,9 +60,15 @@ end
 let steps = held[1,15] - held[0,14]
 let min_step_mv = 1000*vecmin(steps)
 let sensitivity_mv_per_pa = 1000*(held[2] - held[0])/4
+
+* output change over each decade of the logarithmic region
+let slope_1n_10n_mv = 1000*(held[12] - held[9])
+let slope_10n_100n_mv = 1000*(held[15] - held[12])
 print held
 echo "min_step_mv = $&min_step_mv"
 echo "sensitivity_mv_per_pa = $&sensitivity_mv_per_pa"
+echo "slope_1n_10n_mv = $&slope_1n_10n_mv"
+echo "slope_10n_100n_mv = $&slope_10n_100n_mv"
 shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

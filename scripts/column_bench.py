@@ -6,7 +6,9 @@ import sys
 
 FIGURE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s.*)?$')
 SETTLED = re.compile(r'^settled ([0-9]+) (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$')
+STROBE = re.compile(r'^blanking_strobe ([0-9]+) (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$')
 CODES = 64
+STROBES = 6
 
 
 class BenchError(Exception):
@@ -44,6 +46,20 @@ def settled_levels(lines):
     return levels
 
 
+def strobe_times(lines):
+    times = {}
+    for line in lines:
+        match = STROBE.match(line.strip())
+        if match:
+            times[int(match.group(1))] = float(match.group(2))
+    ordered = [times.get(strobe) for strobe in range(1, STROBES + 1)]
+
+    # a failed measure keeps its last value, so a repeated time means a strobe was not found
+    if None in ordered or any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise BenchError('blanking search strobes not found in order: %s' % ordered)
+    return ordered
+
+
 def ideal_code(levels, target):
     below = [code for code, level in levels.items() if level < target]
     return max(below) if below else 0
@@ -68,7 +84,8 @@ def swept_ideal_code(root, header, netlist, folder, target):
 def column(root, header, netlist, folder, target):
     ideal = swept_ideal_code(root, header, netlist, folder, target)
     lines = simulate('column', root, header, netlist, folder)
-    found = figures(lines, ['code_powerup', 'code_blanking', 'span_mv', 'power_uw'])
+    found = figures(lines, ['code_powerup', 'code_blanking', 'span_mv', 'power_uw', 'blanking_deviation_mv'])
+    strobe_times(lines)
     report = {'ideal_code': ideal}
     report.update(found)
     report['powerup_code_error_lsb'] = abs(round(found['code_powerup']) - ideal)

@@ -69,7 +69,7 @@ def test_column_withholds_span_when_a_search_missed(monkeypatch, powerup, blanki
     fake_simulation(monkeypatch, {
         'code_sweep': sweep_lines(),
         'column': ['code_powerup = %d' % powerup, 'code_blanking = %d' % blanking,
-                   'span_mv = 650.5', 'power_uw = 40']})
+                   'span_mv = 650.5', 'power_uw = 40', 'blanking_deviation_mv = 0.4'] + strobe_lines()})
     report = column_bench.column('/root', 'h', 'n', '/run', 0.45)
     assert ('span_mv' in report) == kept
     assert report['powerup_code_error_lsb'] == abs(powerup - 27)
@@ -90,3 +90,31 @@ def test_upper_case_exponent():
     lines = sweep_lines()
     lines[0] = 'settled 0 4.41572E-09'
     assert column_bench.settled_levels(lines)[0] == pytest.approx(4.41572e-09)
+
+
+def strobe_lines(times=(1.3251e-3, 1.3551e-3, 1.3851e-3, 1.4151e-3, 1.4451e-3, 1.4751e-3)):
+    return ['blanking_strobe %d %g' % (index + 1, time) for index, time in enumerate(times)]
+
+
+def test_strobe_times_known_answer():
+    assert column_bench.strobe_times(strobe_lines())[5] == pytest.approx(1.4751e-3)
+
+
+def test_repeated_strobe_time_fails():
+    times = (1.3251e-3, 1.3551e-3, 1.3551e-3, 1.4151e-3, 1.4451e-3, 1.4751e-3)
+    with pytest.raises(column_bench.BenchError):
+        column_bench.strobe_times(strobe_lines(times))
+
+
+def test_missing_strobe_fails():
+    with pytest.raises(column_bench.BenchError):
+        column_bench.strobe_times(strobe_lines()[:5])
+
+
+def test_column_without_strobes_fails(monkeypatch):
+    fake_simulation(monkeypatch, {
+        'code_sweep': sweep_lines(),
+        'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
+                   'blanking_deviation_mv = 0.4']})
+    with pytest.raises(column_bench.BenchError):
+        column_bench.column('/root', 'h', 'n', '/run', 0.45)

@@ -106,14 +106,12 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
      - ``calibration`` at ss_cold from code 63, col at each strobe
    * - 2.1
      - After double sampling the code cancels, so a chip's logarithmic region still moves with threshold
-       and temperature and the ISP has no marker of where it lies. The transfer bench shows it: out at 1 nA
-       lies 398 mV above out at 1 pA at tt, 456 mV at ss_cold and 373 mV at ff_hot, with the searched code
-       holding the column at 0.45 V in each.
+       and temperature and the ISP has no marker of where it lies. Out at 1 nA lay 398, 456 and 373 mV
+       above out at 1 pA at tt, ss_cold and ff_hot, with the searched code holding the column at 0.45 V.
      - Loses the purpose of the calibration
-     - A double-sampled reference frame after each search, passed to the ADC as the logarithmic reference,
-       with a row on the main pixel's 1 nA output less that level. Not built yet, listed in
-       signoff/pending as ``log_reference``.
-     - Pending
+     - A log reference frame after each search double-samples the reference pixel and holds that level on
+       out for 20 clocks. See R22 and R24.
+     - ``log_reference.error_mv`` (own row ``log_reference``)
    * - 2.2
      - A blanking search that fails (reference left unselected drives the code to 63) still passes every
        transistor row, because VREF cancels in the span.
@@ -122,3 +120,82 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
        both searched codes lie within 1 LSB of it. Own rows ``search_powerup`` and ``search_blanking``
        hold the two code errors.
      - ``column.powerup_code_error_lsb``, ``column.blanking_code_error_lsb``
+   * - R17
+     - VREF was the string's tap, near 100 kohm, and every pixel's photocurrent flows out of it. VREF fell
+       0.9 LSB in a blanking search with 100 nA on the main pixel, and from 500 nA to 2 uA the held output
+       fell with light because the reset level followed VREF while col had clipped at 0 V.
+     - Calibration moves with the scene's light
+     - A unity-gain buffer (vref_buffer) drives VREF from the tap. The bench photodiodes carry a small kit
+       junction, so FD stops near -0.6 V instead of running to -39 V.
+     - ``vref_load.vref_droop_mv``, ``vref_load.overrange_min_step_mv`` (own rows ``vref_droop``,
+       ``overrange``); ``vref_loop.phase_margin_deg`` (own row ``vref_stability``);
+       ``pixel_levels.junction_leakage_pa``
+   * - R18
+     - The feedback transistor works near threshold, so the logarithmic slope is 110 to 148 mV per decade
+       against the 65 to 100 mV that the specification describes, and its small area carried much of the
+       fixed pattern at 10 nA.
+     - Weaker compression, fixed pattern near its limit
+     - The inversion level stays, because a weak-inversion device does not fit the window of R27. The
+       device is four single fingers of 0.5 um by 4 um (8 um2 against 3.4 um2), which keeps its 1 nA
+       source-gate voltage inside the window.
+     - ``transfer.slope_1n_10n_mv`` (stretch row ``log_slope``), ``transfer.slope_10n_100n_mv``,
+       ``fpn.output_mv``
+   * - R19
+     - The pixel held the four inverters of rst_b and sel, eight of its twelve transistors.
+     - Layout and area
+     - The inverters form the row_driver cell outside the pixel. The pixel holds the reset, feedback,
+       follower and select devices only.
+     - LVS of the drawn pixel (signoff/pixel.toml)
+   * - R20
+     - ``column.blanking_deviation_mv`` took the extremes of out over a window that caught 50 ns select
+       glitches and the next frame's autozero edge.
+     - Misleading figure
+     - The figure is the largest change of the settled held output at the six strobes of the blanking
+       search, each found on cmp_clk.
+     - ``column.blanking_deviation_mv``
+   * - R21
+     - The comparator decided about 3 mV wrong without mismatch, from kickback of the latch pair onto the
+       column while the decision was open.
+     - Calibration code near its limit once mismatch is added
+     - A preamplifier (a PMOS pair with 150 kohm res_high_po loads, gain near 4, 2 uA) sits between the
+       inputs and the StrongARM latch and isolates the column from the latch.
+     - ``comparator_decision.kickback_open_mv``; ``calibration.ref_error_mv`` over 30 samples (own row
+       ``reference_mismatch``)
+   * - R22
+     - See 2.1.
+     - Loses the purpose of the calibration
+     - Log reference frame after each search, held on out for the ADC.
+     - ``log_reference.error_mv`` (own row ``log_reference``)
+   * - R23
+     - A buffer with an NMOS pair and a pfet_01v8 mirror leaves saturation near 1.2 V at ss, 1.71 V,
+       -40 C, below the 1.31 V that the search needs there.
+     - Blocks calibration at ss_cold
+     - The buffer's input range covers every tap at every corner (see doc/design_notes.rst).
+     - ``calibration.vref_tracking_mv`` over all 64 codes (own row ``vref_tracking``)
+   * - R24
+     - The log reference was overwritten by the next frame's autozero within a clock of its sample.
+     - The marker never reaches the ISP
+     - The reference integrates for 5 clocks after its reset sample and out holds it for 20 clocks before
+       the next frame's reset.
+     - ``log_reference.error_mv`` read at the end of the hold; ``log_reference.hold_droop_mv``
+   * - R25
+     - The follower's mismatch does not cancel in the logarithmic region, so the main output less the
+       reference carries two pixels' spread (9 to 13 mV sigma estimated).
+     - A 10 mV sigma limit would fail
+     - The mismatch row is a stretch row at 17 mV sigma, and the feedback transistor's area is raised.
+     - ``log_reference.error_signed_mv`` over 30 samples (stretch row ``log_reference_mismatch``)
+   * - R26
+     - The main pixel's reset switch carries the main pixel's photocurrent, and at low search trials at
+       ss_cold its gate drive is only the trial VREF.
+     - Overrange margin, calibration moving with light
+     - The reset switch is 2.5 um by 0.15 um, sized for less than 10 mV at 2 uA with the calibrated VREF
+       at every corner.
+     - ``vref_load.reset_drop_mv`` and ``vref_load.bright_search_error_lsb`` (own rows ``reset_drop``,
+       ``bright_search``)
+   * - R27
+     - A weak-inversion feedback transistor spreads its 1 nA source-gate voltage over the corners by more
+       than the window between the lowest tap plus 3 codes at ff_hot and the select clip at ss_cold.
+     - Would block monotonic at ss_cold or calibration at ff_hot
+     - The inversion level of the first cut is kept (R18).
+     - ``pixel_levels.clip_margin_mv`` (own row ``select_clip_margin``), ``pixel_levels.code_spare_low``
+       and ``code_spare_high``

@@ -3,11 +3,14 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists logic column test pytest signoff clean
+.PHONY: all netlists layout logic column test pytest signoff clean
 
-all: netlists logic
+all: netlists layout logic
 
 netlists: $(NETLISTS)
 
@@ -16,6 +19,15 @@ build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	@test -s $@
+
+layout: $(LAYOUTS:%=build/%.gds)
+
+# each script changes into build/, where it saves its cell and writes its GDS
+build/%.gds: layout/%.tcl
+	@mkdir -p build
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
 logic:
@@ -28,8 +40,9 @@ column: all
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them failed
 signoff: all
-	signoff run signoff/column.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all pytest signoff
 

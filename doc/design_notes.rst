@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Failures met while designing the column, each with its cause and fix. Each was seen in a schematic
-simulation at the corner named.
+Failures met while designing and drawing the column, each with its cause and fix. Each was seen in a
+schematic simulation at the corner named, or in the layout flow.
 
 Native follower above its own gate
    A 2 um by 0.5 um nfet_03v3_nvt follower runs at a negative gate-source voltage at 4 uA (-0.07 V at tt,
@@ -91,3 +91,21 @@ Rows refused without a schematic path
    "pixel has no schematic", although each bench ran under ``signoff sim``. signoff asks for the schematic
    netlist of every cell when it varies a corner condition. The configuration now names the xschem netlists
    as both the netlist and the schematic.
+
+Kit drawing procedures painted nothing
+   With ``units microns`` set in Magic, ``box width`` returns microns, which the kit's ``sky130::nwell_draw``,
+   ``deep_nwell_draw``, ``via1_draw`` and ``mcon_draw`` convert again as internal units. Every box looked too
+   small to them, so the first GDS had no well ring, deep n-well, via or metal contact, and Magic reported the
+   two PMOS wells 0.41 um apart (nwell.2a). The warning went to stderr only. layout/pixel.tcl keeps Magic's
+   default units and gives every coordinate with a ``um`` suffix.
+
+Column benches still simulated the schematic pixel
+   In signoff/column.toml, which is of kind models, the ``netlist`` key of [library] serves every cell and
+   takes precedence over a cell's ``layout`` key, so ``signoff sim`` included build/pixel.spice. The pixel's
+   [[cell]] entry sets ``netlist = ""`` as well, and the column benches now include the extracted pixel.
+
+Pixel configuration could not run the column's pixel bench
+   benches/pixel_levels.sp instantiates row_driver and column_bias, which signoff/pixel.toml does not list, so
+   ngspice stopped on an unknown subcircuit. The pixel configuration runs benches/pixel_levels_cell.sp instead.
+   It drives the row lines from ideal sources through 1 kohm and loads the column with an ideal 4 uA sink, so
+   its row judges the pixel alone.

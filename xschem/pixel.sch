@@ -197,15 +197,3 @@ C {devices/lab_pin.sym} 1620 670 0 1 {name=l37 lab=follower}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l38 lab=select_gate}
 C {devices/lab_pin.sym} 1620 730 0 1 {name=l39 lab=col}
 C {devices/lab_pin.sym} 1620 700 0 1 {name=l40 lab=col}
-C {devices/capa.sym} 0 1000 0 0 {name=Cwire_fd
-value=1f
-}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l41 lab=fd}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l42 lab=vss}
-T {estimated wire load on FD} 40 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1000 0 0 {name=Cwire_follower
-value=2f
-}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l43 lab=follower}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l44 lab=vss}
-T {estimated wire load on the follower output} 440 940 0 0 0.2 0.2 {}

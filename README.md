@@ -26,7 +26,7 @@ follows.
 
 | cell | source | contents |
 |---|---|---|
-| pixel | xschem/pixel.sch | pfet_01v8 reset to VREF, nfet_03v3_nvt follower (1 um by 0.9 um), nfet_01v8 select with its body on col, pfet_01v8 feedback transistor (two fingers sharing the drain on FD), input inverters for rst_b and sel |
+| pixel | xschem/pixel.sch, layout/pixel.tcl | pfet_01v8 reset to VREF, nfet_03v3_nvt follower (1 um by 0.9 um), nfet_01v8 select in an isolated p-well with its body on col, pfet_01v8 feedback transistor (four single fingers sharing their drains on FD) |
 | column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA |
 | ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA |
 | cds_amp | xschem/cds_amp.sch | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2 |
@@ -111,14 +111,15 @@ amplifier's gain was 0.9996 to 0.9998 with an offset under 0.04 mV.
 
 ## Tools and commands
 
-The project needs ngspice 45 with d_cosim and Icarus support, xschem with the SKY130 PDK under `$PDK_ROOT`, Icarus
-Verilog, Python 3 with pytest, and `signoff`, the sign-off command installed on this kind of machine. Only a
-signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim and Icarus support, xschem and Magic with the SKY130 PDK under
+`$PDK_ROOT`, Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command installed on this kind of
+machine. Only a signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make column` | netlists the cells, builds the logic, runs the whole-column bench at tt and draws `doc/column_transient.png` |
-| `make test` | builds everything from source, runs the tests of the measurement scripts, then `signoff run signoff/column.toml` |
+| `make layout` | runs each Magic script in layout/ and writes the cell's GDS into build/ |
+| `make test` | builds everything from source, runs the tests of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 
 `bash .ci/run` installs what the tests need and calls `make test`.

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l6 lab=feedback}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l7 lab=fd}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l8 lab=vref}
-T {four single fingers, so that the schematic and the extracted fingers share one model bin; 8 um2 in all for matching, 1 nA at 0.55 to 0.83 V of source-gate voltage over the corners} 440 340 0 0 0.2 0.2 {}
+T {two single fingers sharing the drain on FD, so that the schematic and the extracted fingers share one model bin; 4 um2 for matching, 1 nA at 0.59 to 0.86 V of source-gate voltage over the corners; more fingers speed the pixel loop past its phase margin} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=Mfeedback1
 W=0.5
 L=4
@@ -69,42 +69,6 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l9 lab=vref}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l10 lab=feedback}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l11 lab=fd}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l12 lab=vref}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=Mfeedback2
-W=0.5
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l13 lab=vref}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l14 lab=feedback}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l15 lab=fd}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l16 lab=vref}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=Mfeedback3
-W=0.5
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l17 lab=vref}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l18 lab=feedback}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l19 lab=fd}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l20 lab=vref}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 700 0 0 {name=Mfollower
 W=1
 L=0.9

@@ -63,10 +63,6 @@ rcode5 drive5 code5 1k
 
 xdut vdd 0 code0 code1 code2 code3 code4 code5 vref vcm dac
 
-* two pixels: feedback current and the charge of one reset
-iload vref 0 100n
-ireset vref 0 pulse(0 3u 375u 1n 1n 10n 1)
-
 .control
 set num_threads=1
 save v(vref) v(vcm) i(vsupply)
@@ -107,11 +103,6 @@ while index < 5
 end
 let settle_us = 1e6*vecmax(settle)
 
-* dip from one pixel reset, code 32
-meas tran held find v(vref) at=374.9u > /dev/null
-meas tran lowest min v(vref) from=375u to=384.9u > /dev/null
-let reset_dip_mv = 1e3*(held - lowest)
-
 meas tran vcm_level find v(vcm) at=384.9u > /dev/null
 meas tran supply_current avg i(vsupply) from=300u to=304.9u > /dev/null
 let current_ua = -1e6*supply_current
@@ -123,7 +114,6 @@ echo "lsb_mv = $&lsb_mv"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "settle_us = $&settle_us"
-echo "reset_dip_mv = $&reset_dip_mv"
 echo "vcm = $&vcm_level"
 echo "current_ua = $&current_ua"
 echo "cpu_s = $&cpu"

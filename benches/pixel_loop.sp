@@ -23,7 +23,8 @@ xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
 vinject feedback follower dc 0 ac 1
 
 * column line as at readout: load, wire, comparator input and C1 into the amplifier
-xbias vdd 0 ibias col ota_bias column_bias
+xbias vdd 0 ibias col ota_bias buffer_bias column_bias
+vbuffer_bias vdd buffer_bias 0
 cwire_col col 0 100f
 vaz az 0 {vdd}
 vsmp smp 0 {vdd}

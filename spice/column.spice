@@ -10,11 +10,15 @@ xreference vdd vss vref pd_ref col ref_reset_gate ref_select_gate reference_out 
 xreference_driver vdd vss ref_rst_b ref_sel ref_reset_gate ref_select_gate row_driver
 
 * bias and read chain
-xbias vdd vss ibias col ota_bias column_bias
+xbias vdd vss ibias col ota_bias buffer_bias column_bias
 xamplifier vdd vss col vcm out az smp ota_bias cds_amp
 xcomparator vdd vss col vtarget cmp_clk cmp_out comparator
-xdac vdd vss code0 code1 code2 code3 code4 code5 vref vcm dac
+xdac vdd vss code0 code1 code2 code3 code4 code5 tap vcm dac
 
-* estimated wire load of the column line
+* vref for both pixels, buffered from the string's tap
+xbuffer vdd vss tap vref buffer_bias vref_buffer
+
+* estimated wire loads of the column line and of vref
 cwire_col col vss 100f
+cwire_vref vref vss 50f
 .ends column

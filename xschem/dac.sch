@@ -516,18 +516,10 @@ C {devices/lab_pin.sym} 3000 770 0 1 {name=l119 sig_type=std_logic lab=vdd,top[3
 C {devices/lab_pin.sym} 3000 830 0 1 {name=l120 sig_type=std_logic lab=top[30:0]}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {31 units above the top half unit} 3080 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CREF[1:0] model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CREF model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 -30 0 1 {name=l122 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 3600 30 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {3 pF holds vref through decoder hazards and the pixel reset charge} 3680 -10 0 0 0.25 0.25 {}
-C {devices/capa.sym} 3600 300 0 0 {name=CWIRE
-m=1
-value=50f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 3600 270 0 1 {name=l124 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 3600 330 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {estimated wire load, not a device} 3680 290 0 0 0.25 0.25 {}
+T {1.5 pF, with the string's 100 kOhm it filters decoder hazards before the buffer} 3680 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4200 0 0 0 {name=RCML[4:0]
 L=49.2
 model=res_high_po_0p35

@@ -40,7 +40,9 @@ while code < 64
   end
   op
   let settled = v(xcolumn.col)
-  echo "settled $&code $&settled"
+  let buffered = v(xcolumn.vref)
+  let tap = v(xcolumn.tap)
+  echo "settled $&code $&settled $&buffered $&tap"
   let code = code + 1
 end
 .endc

@@ -32,7 +32,9 @@ ccolumn inp 0 100f
 vclock clkgen 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclock clkgen clk 1k
 
-xdut vdd 0 inp inn clk out comparator
+* 1 uA from the column bias
+ibias_comparator bias 0 1u
+xdut vdd 0 inp inn clk out bias comparator
 
 * estimated wire load and the logic input
 cwire out 0 5f

@@ -22,7 +22,7 @@ vrst rst_b 0 dc {vdd} pwl(0 0 0.5u 0 0.505u {vdd})
 vsel sel 0 {vdd}
 xpixel vdd 0 vref pd col reset_gate select_gate follower follower pixel
 xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
-xbias vdd 0 ibias col ota_bias buffer_bias column_bias
+xbias vdd 0 ibias col ota_bias buffer_bias comparator_bias column_bias
 vota_bias vdd ota_bias 0
 vbuffer_bias vdd buffer_bias 0
 cwire_col col 0 100f

@@ -23,7 +23,7 @@ xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
 vinject feedback follower dc 0 ac 1
 
 * column line as at readout: load, wire, comparator input and C1 into the amplifier
-xbias vdd 0 ibias col ota_bias buffer_bias column_bias
+xbias vdd 0 ibias col ota_bias buffer_bias comparator_bias column_bias
 vbuffer_bias vdd buffer_bias 0
 cwire_col col 0 100f
 vaz az 0 {vdd}
@@ -32,7 +32,7 @@ xamplifier vdd 0 col vcm out az smp ota_bias cds_amp
 cnext out 0 0.5p
 vtarget vtarget 0 0.45
 vclk clk 0 0
-xcomparator vdd 0 col vtarget clk decision comparator
+xcomparator vdd 0 col vtarget clk decision comparator_bias comparator
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
 
 * string, buffer and bias
-xbias vdd 0 ibias col ota_bias buffer_bias column_bias
+xbias vdd 0 ibias col ota_bias buffer_bias comparator_bias column_bias
 vota_bias vdd ota_bias 0
 xdac vdd 0 code0 code1 code2 code3 code4 code5 tap vcm dac
 vbuffer_supply vdd buffer_supply 0

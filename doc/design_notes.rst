@@ -109,3 +109,31 @@ Pixel configuration could not run the column's pixel bench
    ngspice stopped on an unknown subcircuit. The pixel configuration runs benches/pixel_levels_cell.sp instead.
    It drives the row lines from ideal sources through 1 kohm and loads the column with an ideal 4 uA sink, so
    its row judges the pixel alone.
+
+Feedback fingers modelled apart from their device
+   Magic extracts every finger as a device of its own, and the kit's model bins give a pfet_01v8 of W = 0.84 um
+   in two fingers a 1 nA source-gate voltage 60 mV lower at ss_cold than two separate 0.42 um fingers, so the
+   extracted pixel would not have simulated like its schematic. DC sweeps of the source-gate voltage at 1 nA
+   also refused W = 1.1 um to 1.68 um in two fingers at L = 4 to 8 um ("Pclm is not positive"). The pixel's devices are now
+   single-finger instances, which are exactly what the extraction gives.
+
+Four feedback fingers cost the pixel loop its margin
+   Four 0.5 um fingers (8 um2) sat deeper in weak inversion at 100 nA, which raised the loop's crossover from 6.9
+   to 8.0 MHz and left 41.4 deg of phase margin at ss_cold in a schematic run of pixel_loop, against 45. A wider
+   follower (2 um) gave back 3 deg and a 6 uA column load 2.5 deg. Two fingers (4 um2) give 51.6 deg and keep
+   the 1 nA source-gate voltage inside the window (clip margin 97 mV at ss_cold, 9.6 codes spare at ff_hot).
+   Longer fingers, which would have scaled the area further, raise the source-gate voltage at ss_cold by 60 to
+   130 mV in the kit's long-channel bins.
+
+Held output fell above 1 uA
+   With one 2.5 um reset switch the vref_load bench showed 6.2 to 6.5 mV of reset drop at 2 uA and a held
+   output that fell by 2.5 to 2.8 mV from 1 to 2 uA at every corner (overrange row at -2 mV), because the reset
+   level follows the switch's drop once the column has reached its floor. The reset switch is now two 2.5 um
+   devices.
+
+Comparator kickback while the decision is open
+   The latch pair's kickback reached the column while the decision was still open, 3.6 mV at tt in the
+   comparator_decision bench, and 21 mV at the start of precharge. A preamplifier now sits in front of the
+   latch: a pfet_01v8_lvt pair at 2 uA from column_bias with 150 kohm res_high_po loads, whose outputs near
+   0.15 V give the latch pair its full drive. In the same bench the kickback while open fell to 0.44 to 1.4 mV
+   and the overall kickback to 0.8 to 1.9 mV over tt, ss_cold and ff_hot, at 46 to 74 ns of decision time.

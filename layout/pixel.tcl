@@ -34,28 +34,34 @@ proc pin {name index layer x1 y1 x2 y2} {
 
 set top {0 0}
 set reset {0 0}
-set feedback {1.5 0}
+set reset_second {1.3 0}
+set feedback {2.8 0}
 set follower {0.5 -4.3}
 set select {6.27 -13.385}
 
 # reset and feedback in one n-well at vref
 # Gates are contacted on top only, so that the drains can leave downwards on metal 1.
 place mreset pfet_01v8 $reset w 2.5 l 0.15 nf 1 guard 0 botc 0
+place mreset_second pfet_01v8 $reset_second w 2.5 l 0.15 nf 1 guard 0 botc 0
 place mfeedback pfet_01v8 $feedback w 0.5 l 4 nf 2 guard 0 botc 0
-area $top -0.3 -0.25 11.0 3.65
+area $top -0.3 -0.25 12.3 3.65
 sky130::nwell_draw
 rect m1 $feedback 0.49 1.015 8.74 1.245
 
 # sources to the well ring
-rect li $reset 0.24 -0.3 0.41 0.3
+foreach origin [list $reset $reset_second] {
+    rect li $origin 0.24 -0.3 0.41 0.3
+}
 foreach x {0.24 8.82} {
     rect li $feedback $x -0.3 [expr {$x + 0.17}] 0.3
 }
 
 # fd
-rect m1 $reset 0.65 -1.0 0.88 0.31
+foreach origin [list $reset $reset_second] {
+    rect m1 $origin 0.65 -1.0 0.88 0.31
+}
 rect m1 $feedback 4.50 -1.0 4.73 0.31
-rect m1 $top 0.65 -1.0 6.23 -0.77
+rect m1 $top 0.65 -1.0 7.53 -0.77
 
 # follower in the substrate
 place mfollower nfet_03v3_nvt $follower w 1 l 0.9 nf 1 botc 0
@@ -103,10 +109,12 @@ pin vss 2 m1 -0.4 -3.3 0.585 -3.0
 pin vref 3 m1 4.94 3.535 5.46 3.765
 pin fd 4 m1 2.5 -1.0 3.0 -0.77
 pin col 5 m2 11.3 -11.73 11.8 -11.47
+rect m1 $reset_second 0.40 3.015 0.69 3.3
+rect m1 $top 0.40 3.015 1.99 3.3
 pin reset_gate 6 m1 0.40 3.015 0.69 4.3
 pin select_gate 7 m1 3.0 -10.15 6.40 -9.85
 pin follower 8 m2 2.23 -7.0 2.49 -6.5
-pin feedback 9 m1 8.0 1.015 8.3 1.245
+pin feedback 9 m1 9.3 1.015 9.6 1.245
 
 select top cell
 drc check

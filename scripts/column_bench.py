@@ -5,8 +5,9 @@ import subprocess
 import sys
 
 FIGURE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s.*)?$')
-SETTLED = re.compile(r'^settled ([0-9]+) (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$')
-STROBE = re.compile(r'^blanking_strobe ([0-9]+) (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$')
+NUMBER = r'(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)'
+SETTLED = re.compile(r'^settled ([0-9]+) %s %s %s$' % (NUMBER, NUMBER, NUMBER))
+STROBE = re.compile(r'^blanking_strobe ([0-9]+) %s$' % NUMBER)
 CODES = 64
 STROBES = 6
 
@@ -35,15 +36,23 @@ def simulate(name, root, header, netlist, folder):
     return result.stdout.splitlines()
 
 
-def settled_levels(lines):
-    levels = {}
+def sweep(lines):
+    rows = {}
     for line in lines:
         match = SETTLED.match(line.strip())
         if match:
-            levels[int(match.group(1))] = float(match.group(2))
-    if sorted(levels) != list(range(CODES)):
-        raise BenchError('code sweep gave %d of %d settled levels' % (len(levels), CODES))
-    return levels
+            rows[int(match.group(1))] = tuple(float(value) for value in match.group(2, 3, 4))
+    if sorted(rows) != list(range(CODES)):
+        raise BenchError('code sweep gave %d of %d settled levels' % (len(rows), CODES))
+    return rows
+
+
+def settled_levels(lines):
+    return {code: row[0] for code, row in sweep(lines).items()}
+
+
+def tracking_mv(lines):
+    return 1000 * max(abs(buffered - tap) for _, buffered, tap in sweep(lines).values())
 
 
 def strobe_times(lines):
@@ -77,12 +86,13 @@ def figures(lines, names):
     return found
 
 
-def swept_ideal_code(root, header, netlist, folder, target):
-    return ideal_code(settled_levels(simulate('code_sweep', root, header, netlist, folder)), target)
+def swept(root, header, netlist, folder, target):
+    lines = simulate('code_sweep', root, header, netlist, folder)
+    return ideal_code(settled_levels(lines), target), tracking_mv(lines)
 
 
 def column(root, header, netlist, folder, target):
-    ideal = swept_ideal_code(root, header, netlist, folder, target)
+    ideal, _ = swept(root, header, netlist, folder, target)
     lines = simulate('column', root, header, netlist, folder)
     found = figures(lines, ['code_powerup', 'code_blanking', 'span_mv', 'power_uw', 'blanking_deviation_mv'])
     strobe_times(lines)
@@ -99,14 +109,14 @@ def column(root, header, netlist, folder, target):
 
 
 def calibration(root, header, netlist, folder, target):
-    ideal = swept_ideal_code(root, header, netlist, folder, target)
+    ideal, tracking = swept(root, header, netlist, folder, target)
     lines = simulate('calibration', root, header, netlist, folder)
     found = figures(lines, ['code_start', 'code_searched', 'reference_error_signed_mv'])
     searched = round(found['code_searched'])
     return {'ideal_code': ideal, 'code_start': round(found['code_start']),
             'code_searched': searched, 'code_error_signed_lsb': searched - ideal,
             'code_error_lsb': abs(searched - ideal),
-            'ref_error_mv': abs(found['reference_error_signed_mv'])}
+            'ref_error_mv': abs(found['reference_error_signed_mv']), 'vref_tracking_mv': round(tracking, 3)}
 
 
 def main(argv):

@@ -7,8 +7,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'scripts'))
 import column_bench
 
 
-def sweep_lines(step=0.0095, offset=0.19):
-    return ['settled %d %.6f' % (code, offset + step * code) for code in range(64)]
+def sweep_lines(step=0.0095, offset=0.19, tracking=0.0):
+    return ['settled %d %.6f %.6f %.6f' % (code, offset + step * code, 0.9 + 0.01 * code + tracking, 0.9 + 0.01 * code)
+            for code in range(64)]
 
 
 def test_ideal_code_known_answer():
@@ -36,7 +37,7 @@ def test_sweep_missing_a_code_fails():
 
 def test_garbled_sweep_fails():
     lines = sweep_lines()
-    lines[5] = 'settled 5 nan'
+    lines[5] = 'settled 5 nan 1.0 1.0'
     with pytest.raises(column_bench.BenchError):
         column_bench.settled_levels(lines)
 
@@ -88,7 +89,7 @@ def test_calibration_signs(monkeypatch):
 
 def test_upper_case_exponent():
     lines = sweep_lines()
-    lines[0] = 'settled 0 4.41572E-09'
+    lines[0] = 'settled 0 4.41572E-09 1.0 1.0'
     assert column_bench.settled_levels(lines)[0] == pytest.approx(4.41572e-09)
 
 
@@ -118,3 +119,32 @@ def test_column_without_strobes_fails(monkeypatch):
                    'blanking_deviation_mv = 0.4']})
     with pytest.raises(column_bench.BenchError):
         column_bench.column('/root', 'h', 'n', '/run', 0.45)
+
+
+def test_tracking_known_answer():
+    assert column_bench.tracking_mv(sweep_lines(tracking=0.004)) == pytest.approx(4.0)
+
+
+def test_tracking_takes_the_largest_magnitude_in_either_order():
+    lines = sweep_lines()
+    lines[3] = 'settled 3 0.2185 0.9330 0.9300'
+    lines[40] = 'settled 40 0.5700 1.2950 1.3000'
+    assert column_bench.tracking_mv(lines) == pytest.approx(5.0)
+    lines[3] = 'settled 3 0.2185 0.9350 0.9300'
+    lines[40] = 'settled 40 0.5700 1.2970 1.3000'
+    assert column_bench.tracking_mv(lines) == pytest.approx(5.0)
+
+
+def test_sweep_line_without_vref_fails():
+    lines = sweep_lines()
+    lines[7] = 'settled 7 0.2565'
+    with pytest.raises(column_bench.BenchError):
+        column_bench.sweep(lines)
+
+
+def test_calibration_reports_tracking(monkeypatch):
+    fake_simulation(monkeypatch, {
+        'code_sweep': sweep_lines(tracking=-0.0025),
+        'calibration': ['code_start = 63', 'code_searched = 27', 'reference_error_signed_mv = -3.5']})
+    report = column_bench.calibration('/root', 'h', 'n', '/run', 0.45)
+    assert report['vref_tracking_mv'] == pytest.approx(2.5)

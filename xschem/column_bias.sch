@@ -10,6 +10,7 @@ C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=ibias}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=col}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=ota_bias}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=buffer_bias}
+C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=comparator_bias}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mdiode
 W=8
 L=1
@@ -162,3 +163,22 @@ C {devices/lab_pin.sym} 1180 650 0 0 {name=l30 lab=ibias}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l32 lab=vss}
 T {one unit sinks the 1 uA that biases the vref buffer} 1240 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 650 0 0 {name=Mcomparator
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 620 0 1 {name=l33 lab=comparator_bias}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l34 lab=ibias}
+C {devices/lab_pin.sym} 1620 680 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l36 lab=vss}
+T {one unit sinks the 1 uA that biases the comparator preamplifier} 1640 590 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 -720 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -400 -680 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -400 -640 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -400 -600 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} -400 -560 0 0 {name=p7 lab=bias}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCK1P
 W=0.84
 L=0.15
@@ -179,7 +180,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 570 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l40 sig_type=std_logic lab=node_p}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l41 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l41 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {4 um2 for about 4 mV offset sigma, narrow for low overlap kickback} 80 590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MINN
@@ -198,7 +199,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 570 0 1 {name=l43 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l44 sig_type=std_logic lab=node_n}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l45 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l45 sig_type=std_logic lab=pre_a}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {matched to MINP} 480 590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MLPP
@@ -657,3 +658,98 @@ C {devices/lab_pin.sym} 20 2150 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2120 0 0 {name=l141 sig_type=std_logic lab=q_b}
 C {devices/lab_pin.sym} 20 2120 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {minimum nfet of the inverter} 80 2110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=Mpre_bias
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -1430 0 1 {name=lpre1 lab=vdd}
+C {devices/lab_pin.sym} -20 -1400 0 0 {name=lpre2 lab=bias}
+C {devices/lab_pin.sym} 20 -1370 0 1 {name=lpre3 lab=bias}
+C {devices/lab_pin.sym} 20 -1400 0 1 {name=lpre4 lab=vdd}
+T {diode for the 1 uA that column_bias sinks} 40 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1400 0 0 {name=Mpre_tail
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -1430 0 1 {name=lpre5 lab=vdd}
+C {devices/lab_pin.sym} 380 -1400 0 0 {name=lpre6 lab=bias}
+C {devices/lab_pin.sym} 420 -1370 0 1 {name=lpre7 lab=pre_tail}
+C {devices/lab_pin.sym} 420 -1400 0 1 {name=lpre8 lab=vdd}
+T {twice the diode, 2 uA for the preamplifier} 440 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1400 0 0 {name=Mpre_p
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -1430 0 1 {name=lpre9 lab=pre_tail}
+C {devices/lab_pin.sym} 780 -1400 0 0 {name=lpre10 lab=inp}
+C {devices/lab_pin.sym} 820 -1370 0 1 {name=lpre11 lab=pre_a}
+C {devices/lab_pin.sym} 820 -1400 0 1 {name=lpre12 lab=pre_tail}
+T {lvt with the body on the tail leaves the tail in saturation at 1.71 V and -40 C; 4 um2 for matching} 840 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=Mpre_n
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -1430 0 1 {name=lpre13 lab=pre_tail}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=lpre14 lab=inn}
+C {devices/lab_pin.sym} 1220 -1370 0 1 {name=lpre15 lab=pre_b}
+C {devices/lab_pin.sym} 1220 -1400 0 1 {name=lpre16 lab=pre_tail}
+T {matched to Mpre_p} 1240 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -1400 0 0 {name=Rload_a[2:0]
+L=49.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 -1430 0 1 {name=lpre17 lab=pre_a,load_a[1:0]}
+C {devices/lab_pin.sym} 1600 -1370 0 1 {name=lpre18 lab=load_a[1:0],vss}
+C {devices/lab_pin.sym} 1580 -1400 0 0 {name=lpre19 lab=vss}
+T {three 50 kohm units from each output to vss: a gain near 4 and outputs near 0.15 V, where the latch pair has its full drive} 1640 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1400 0 0 {name=Rload_b[2:0]
+L=49.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 -1430 0 1 {name=lpre20 lab=pre_b,load_b[1:0]}
+C {devices/lab_pin.sym} 2000 -1370 0 1 {name=lpre21 lab=load_b[1:0],vss}
+C {devices/lab_pin.sym} 1980 -1400 0 0 {name=lpre22 lab=vss}
+T {matched to Rload_a} 2040 -1460 0 0 0.2 0.2 {}
+T {the preamplifier inverts, so the output from inp drives the latch input on the inn side} 800 -1550 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=reset_gate}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=select_gate}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=follower}
 C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=feedback}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=Mreset
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=Mreset0
 W=2.5
 L=0.15
 nf=1
@@ -31,7 +31,26 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l1 lab=vref}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=reset_gate}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=fd}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=vref}
-T {carries the main pixel photocurrent at the reset sample, under 10 mV at 2 uA with the calibrated VREF} 40 340 0 0 0.2 0.2 {}
+T {two 2.5 um devices carry the main pixel photocurrent at the reset sample with a few mV of drop at 2 uA, so the held output does not fall from 1 to 2 uA} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=Mreset1
+W=2.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 70 0 1 {name=lr1 lab=vref}
+C {devices/lab_pin.sym} -20 100 0 0 {name=lr2 lab=reset_gate}
+C {devices/lab_pin.sym} 20 130 0 1 {name=lr3 lab=fd}
+C {devices/lab_pin.sym} 20 100 0 1 {name=lr4 lab=vref}
+T {matched to Mreset0} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=Mfeedback0
 W=0.5
 L=4

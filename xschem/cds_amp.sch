@@ -415,23 +415,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -400 0 0 {name=C2D model=cap_mim_m3_1 W=7
 C {devices/lab_pin.sym} 2400 -430 0 0 {name=l91 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2400 -370 0 0 {name=l92 sig_type=std_logic lab=c2f}
 T {125 fF unit of C2} 2460 -420 0 0 0.2 0.2 {}
-T {estimated wire loads} 1900 -200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 -100 0 0 {name=CWS
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -130 0 0 {name=l93 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1900 -70 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {estimated wire load, summing node} 1960 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -100 0 0 {name=CWO
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 -130 0 0 {name=l95 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2400 -70 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {estimated wire load, output} 2460 -120 0 0 0.2 0.2 {}
 C {xschem/ota.sym} 2000 200 0 0 {name=xota}
 C {devices/lab_pin.sym} 1920 160 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 180 0 0 {name=l98 sig_type=std_logic lab=vss}

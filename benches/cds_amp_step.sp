@@ -8,11 +8,6 @@ iref ibias 0 2u
 xdut vdd 0 col vcm out az smp ibias cds_amp
 cload out 0 0.5p
 
-* a second ota as a follower on its own supply, for the amplifier current
-vota vdd_ota 0 {vdd}
-iota ibias_ota 0 2u
-xota vdd_ota 0 vcm out_ota out_ota ibias_ota ota
-
 * column line through the pixel source impedance
 vcolumn col_source 0 pwl(0 0.95 25u 0.95 25.01u 0.85 50u 0.85 50.01u 1.05 75u 1.05 75.01u 0.25
 + 110u 0.25 110.01u 1.05)
@@ -32,7 +27,7 @@ rsample smp_source smp 1k
 
 .control
 set num_threads=1
-save v(out) v(vcm) v(col) i(vsupply) i(vota)
+save v(out) v(vcm) v(col) i(vsupply)
 tran 2n 302u 0 20n
 
 * gain and offset on the first cycle
@@ -51,7 +46,6 @@ meas tran settle_time when settle_error=0.0008 cross=last from=75u to=99u > /dev
 meas tran hold_start find v(out) at=101u > /dev/null
 meas tran hold_end find v(out) at=301u > /dev/null
 meas tran supply_current avg i(vsupply) from=30u to=45u > /dev/null
-meas tran ota_current avg i(vota) from=30u to=45u > /dev/null
 
 * a failed measure keeps an old value, so each figure prints only when all its inputs exist
 if (length(out_before) > 0) & (length(out_after) > 0) & (length(col_before) > 0) & (length(col_after) > 0)
@@ -73,10 +67,6 @@ end
 if (length(supply_current) > 0)
   let supply_ua = -supply_current * 1e6
   print supply_ua
-end
-if (length(ota_current) > 0)
-  let ota_ua = -ota_current * 1e6
-  print ota_ua
 end
 
 * ngspice runs backquotes through sh, whose parent is this process; /proc reports ticks of 10 ms

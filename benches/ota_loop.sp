@@ -69,9 +69,10 @@ fcap_far 0 xdut.c2f vcap_sense -1
 * current injection
 iinject 0 xdut.sum dc 0 ac 0
 
-* with az low nothing else sets the summing node's dc level, so this holds it at the autozero point;
-* its corner lies below 1 Hz and it does not move the loop gain near crossover
-rhold out xdut.sum 1e12
+* with az low nothing else sets the summing node's dc level, so this holds it near the autozero point
+* against the junction leakage of the switches on that node, 1.5 pA at ff_hot. Below its corner near
+* 30 Hz the loop gain through C2 falls under 0 dB, so the amplify crossing is taken as the first fall.
+rhold out xdut.sum 1e10
 
 * ota alone in unity feedback for its open-loop gain
 vota vdd_ota 0 {vdd}
@@ -130,8 +131,8 @@ let ti = into_cap / (1 - into_cap)
 let loop_amplify = (tv * ti - 1) / (tv + ti + 2)
 let loop_amplify_db = db(loop_amplify)
 let loop_amplify_phase = 180 / pi * cph(loop_amplify)
-meas ac amplify_crossing when loop_amplify_db=0 > /dev/null
-meas ac amplify_phase find loop_amplify_phase when loop_amplify_db=0 > /dev/null
+meas ac amplify_crossing when loop_amplify_db=0 fall=1 > /dev/null
+meas ac amplify_phase find loop_amplify_phase when loop_amplify_db=0 fall=1 > /dev/null
 
 * a failed measure keeps an old value, so a figure prints only when its measures ran
 if length(ac1.dc_gain) > 0

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Failures met while designing the column, each with its cause and fix. Each was seen in a schematic
-simulation at the corner named.
+simulation at the corner named, or in the layout checks and extracted simulations of a drawn cell.
 
 Native follower above its own gate
    A 2 um by 0.5 um nfet_03v3_nvt follower runs at a negative gate-source voltage at 4 uA (-0.07 V at tt,
@@ -91,3 +91,51 @@ Rows refused without a schematic path
    "pixel has no schematic", although each bench ran under ``signoff sim``. signoff asks for the schematic
    netlist of every cell when it varies a corner condition. The configuration now names the xschem netlists
    as both the netlist and the schematic.
+
+Multi-finger devices against the extraction
+   Magic extracts every finger of a generated device as a device of its own. Plain ngspice gives a
+   pfet_01v8 of 8 um by 2 um in two fingers 7% less current at the OTA's bias than two single-finger
+   devices of 4 um by 2 um, while signoff's HSPICE compatibility mode makes them equal. The OTA's tail,
+   second stage and input pair are drawn in the schematic as single-finger units, so the schematic and
+   the extraction hold the same devices. The amplifier's figures moved by less than 0.2 deg and 0.1 mV.
+
+Nulling resistor extracted as a generic poly resistor
+   LVS found res_generic_po where the schematic has res_high_po. Selecting Magic's full DRC style had
+   also switched the GDS output style, which then dropped the resistor's implant. The layout script
+   writes the GDS before it checks DRC.
+
+Guard rings of neighbouring devices
+   Devices abutted on their guard rings failed Magic's DRC on the ring contacts (mcon.2), and at 0.4 um
+   apart on the ring taps (diff/tap.3). Devices that share a well sit 0.5 um apart, where their wells
+   still merge. The two input devices then reached the tail only through their well, which LVS refuses,
+   so a metal1 bridge joins their rings.
+
+Digital PMOS well without a tap
+   The n-well drawn across the digital PMOS row to merge the device wells failed nwell.4, because Magic
+   checks a drawn well apart from the taps inside the devices. A tap to vdd sits at the row's end.
+
+Amplifier gain 0.6% low after extraction
+   The first extraction gave a gain of 0.9942 at tt against 0.9996 on the schematic. The summing node
+   ran beside out for 7 um at the feedback switch (1.8 fF across C2) and came down past a c2f plate
+   (1 fF more on C2 than on C1). The feedback switch now takes sum straight up to the capacitors'
+   metal4, the sum and out tracks are 1.6 um apart, and a vss shield separates the summing node from the
+   c2f plate. The gain is 0.9979 to 0.9982 over the corners.
+
+Held output following the column
+   On the extracted netlist a 0.8 V column step after the sample moved the held output by 2.9 mV at tt,
+   against 0.08 mV on the schematic, because c1l and col ran side by side across the channel (2 fF).
+   c1l now leaves the input switch at once and runs 1 um from col, which brings the step to 1.6 mV. Most
+   of the remaining 1.1 fF lies between the switch's own source and drain contacts, which the device
+   model lacks.
+
+Amplify-phase loop gain lost at ff_hot
+   On the extracted netlist the ota_loop bench found no amplify crossing at ff_hot. The summing node
+   leaks 1.5 pA into the junctions of its switches, which the 1 Tohm hold resistor could not supply, so
+   the OTA railed. The hold resistor is 10 Gohm, and the crossing is the first falling one, since below
+   the resistor's corner near 30 Hz the loop gain through C2 starts under 0 dB.
+
+Benches with an OTA of their own
+   The flat extracted netlist of cds_amp holds no ota subcircuit, so the standalone OTAs of the
+   cds_amp_step and ota_loop benches were unknown. The step bench no longer has one, since its supply
+   current is the amplifier's own (the inverters draw no static current), and column.toml lists ota as
+   a cell for the loop bench's open-loop gain.

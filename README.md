@@ -29,7 +29,7 @@ follows.
 | pixel | xschem/pixel.sch | pfet_01v8 reset to VREF, nfet_03v3_nvt follower (1 um by 0.9 um), nfet_01v8 select with its body on col, pfet_01v8 feedback transistor (two fingers sharing the drain on FD), input inverters for rst_b and sel |
 | column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA |
 | ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA |
-| cds_amp | xschem/cds_amp.sch | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2 |
+| cds_amp | xschem/cds_amp.sch, layout/cds_amp.tcl | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2 |
 | comparator | xschem/comparator.sch | StrongARM latch with a PMOS input pair and an SR latch |
 | dac | xschem/dac.sch | res_high_po string from VSS to VDD with a row-column tap decoder for VREF, and a separate divider for VCM |
 | column | spice/column.spice | the cells above, wired, with the estimated column-line load |
@@ -99,7 +99,7 @@ search, the 1 pA frame, the blanking search and the 100 nA frame.
 
 ![whole column at tt](doc/column_transient.png)
 
-The model row and the flow rows have no bench yet, and the layouts, the frame sequencer, the planted faults
+The model row and the flow rows have no bench yet, and the pixel's layout, the frame sequencer, the planted faults
 and the double-sampled logarithmic reference are not built. They are listed in `signoff/pending`. The logic
 bench checks the search around a behavioural comparator until the real-number model exists.
 
@@ -109,10 +109,31 @@ blocks were designed: the comparator's offset sigma was 4.15 mV over 10 mismatch
 took 50 to 115 ns at 1 mV of overdrive, the DAC's step was 9.1 to 10.0 mV with a DNL under 0.04 LSB, and the
 amplifier's gain was 0.9996 to 0.9998 with an offset under 0.04 mV.
 
+## Layout
+
+cds_amp is drawn by `layout/cds_amp.tcl` from the kit's device generators. C1 and C2 are eight 7.75 um units
+placed ABBA over BAAB inside a ring of dummy units whose plates are tied to vss. The switches, the input
+inverters and the OTA sit in two rows below them, with the Miller capacitor to the right.
+`signoff run signoff/cds_amp.toml` checks DRC in the KLayout and Magic decks, LVS and the extraction, and holds
+the amplifier's gain between 0.99 and 1.01 on the extracted netlist (capacitance only), which the column
+simulates too. It ended SIGNOFF PASS.
+
+| figure (cds_amp_step, ota_loop) | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain | extracted | 0.99788 | 0.99815 | 0.99823 |
+| gain | schematic | 0.99961 | 0.99967 | 0.99979 |
+| offset_mv | extracted | -0.30 | 0.18 | 0.22 |
+| held output step for 0.8 V on col (droop_mv) | extracted | -1.59 | -1.37 | -1.12 |
+| phase_margin_deg | extracted | 84.6 | 89.2 | 83.2 |
+| phase_margin_deg | schematic | 78.6 | 84.8 | 76.0 |
+
+![cds_amp layout](doc/cds_amp_layout.png)
+
 ## Tools and commands
 
-The project needs ngspice 45 with d_cosim and Icarus support, xschem with the SKY130 PDK under `$PDK_ROOT`, Icarus
-Verilog, Python 3 with pytest, and `signoff`, the sign-off command installed on this kind of machine. Only a
+The project needs ngspice 45 with d_cosim and Icarus support, xschem and Magic with the SKY130 PDK under
+`$PDK_ROOT`, Icarus Verilog, Python 3 with pytest and the klayout module, and `signoff`, the sign-off command
+installed on this kind of machine. Only a
 signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`.
 
@@ -120,5 +141,6 @@ listed in `signoff/pending`.
 |---|---|
 | `make column` | netlists the cells, builds the logic, runs the whole-column bench at tt and draws `doc/column_transient.png` |
 | `make test` | builds everything from source, runs the tests of the measurement scripts, then `signoff run signoff/column.toml` |
+| `make layout_png` | draws the layouts into `build/` and their pictures into `doc/` |
 
 `bash .ci/run` installs what the tests need and calls `make test`.

@@ -116,7 +116,8 @@ placed ABBA over BAAB inside a ring of dummy units whose plates are tied to vss.
 inverters and the OTA sit in two rows below them, with the Miller capacitor to the right.
 `signoff run signoff/cds_amp.toml` checks DRC in the KLayout and Magic decks, LVS and the extraction, and holds
 the amplifier's gain between 0.99 and 1.01 on the extracted netlist (capacitance only), which the column
-simulates too. It ended SIGNOFF PASS.
+simulates too. It ended SIGNOFF PASS. With the extracted amplifier in the column, `signoff run
+signoff/column.toml` ended SIGNOFF OPEN, and every row met except those listed in `signoff/pending`.
 
 | figure (cds_amp_step, ota_loop) | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layout logic column test pytest signoff clean
+.PHONY: all netlists layout layout_png logic column test pytest signoff clean
 
 all: netlists layout logic
 
@@ -21,14 +21,22 @@ build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
 	@test -s $@
 
+# the OTA's subcircuit is written into the amplifier's netlist
+build/cds_amp.spice: xschem/ota.sch
+
 layout: $(LAYOUTS:%=build/%.gds)
 
 # each script changes into build/, where it saves its cell and writes its GDS
 build/%.gds: layout/%.tcl
 	@mkdir -p build
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.magic.log 2>&1 < /dev/null
 	@test -s $@
+
+layout_png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/%.gds scripts/layout_png.py
+	python3 scripts/layout_png.py $*
 
 logic:
 	sh scripts/build_logic.sh

@@ -10,9 +10,9 @@ xreference vdd vss vref pd_ref col ref_reset_gate ref_select_gate reference_out 
 xreference_driver vdd vss ref_rst_b ref_sel ref_reset_gate ref_select_gate row_driver
 
 * bias and read chain
-xbias vdd vss ibias col ota_bias buffer_bias column_bias
+xbias vdd vss ibias col ota_bias buffer_bias comparator_bias column_bias
 xamplifier vdd vss col vcm out az smp ota_bias cds_amp
-xcomparator vdd vss col vtarget cmp_clk cmp_out comparator
+xcomparator vdd vss col vtarget cmp_clk cmp_out comparator_bias comparator
 xdac vdd vss code0 code1 code2 code3 code4 code5 tap vcm dac
 
 * vref for both pixels, buffered from the string's tap

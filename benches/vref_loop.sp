@@ -55,16 +55,18 @@ xreference_driver vdd 0 ref_rst_b ref_sel ref_reset_gate ref_select_gate row_dri
 * every terminal of Mpair_out and gives its gate current for the current injection. Keep both
 * replicas equal to Mpair_out.
 
-* operating point of the pair device, ac grounded; inductors carry the replica's dc current
+* dc copies of the pair device's terminals, ac grounded
+* The replica carries the pair's dc current, so its drain and source draw it through inductors, and only
+* their ac current reaches the sense sources that drive the cell.
 ecopy_gate copy_gate_raw 0 vref 0 1
 rcopy_gate copy_gate_raw copy_gate 1g
 ccopy_gate copy_gate 0 1
 ecopy_drain copy_drain 0 xbuffer.mirror 0 1
 lcopy_drain copy_drain inject_drain 1g
-ecopy_source copy_source 0 xbuffer.tail 0 1
+ecopy_source copy_source 0 buffer_bias 0 1
 lcopy_source copy_source inject_source 1g
 
-* replica driven at its gate; its ac currents return through the sense capacitors
+* replica driven at its gate
 xinject inject_drain inject_gate inject_source 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -76,14 +78,14 @@ vsense_source sense_source 0 0
 
 * voltage injection, Norton form
 finject_drain 0 xbuffer.mirror vsense_drain 1
-finject_source 0 xbuffer.tail vsense_source 1
+finject_source 0 buffer_bias vsense_source 1
 finject_gate 0 vref vinject_gate 1
 
 * replica that follows Mpair_out, for the gate current
 efollow_gate follow_gate_raw 0 vref 0 1
 vfollow_gate follow_gate_raw follow_gate 0
 efollow_drain follow_drain 0 xbuffer.mirror 0 1
-efollow_source follow_source 0 xbuffer.tail 0 1
+efollow_source follow_source 0 buffer_bias 0 1
 xfollow follow_drain follow_gate follow_source 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -93,7 +95,7 @@ iinject 0 vref dc 0 ac 0
 
 .control
 set num_threads=1
-save vref tap col target xbuffer.mirror xbuffer.tail i(vfollow_gate) i(vbuffer_supply)
+save vref tap col target xbuffer.mirror buffer_bias i(vfollow_gate) i(vbuffer_supply)
 
 * code from an ideal search: the largest code whose reference column lies below the target at 1 nA
 setplot const

@@ -5,7 +5,8 @@ vref buffer tracking over all codes, search trial steps and the pixel reset char
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
 
-* code from one level, so that a dc sweep covers all 64 codes; the transient steps 63, 32, 63
+* code bits from one level, so that a dc sweep covers all 64 codes and the transient steps from 63 to 32
+* and back. The 1 ns edges pass through the codes between them, too briefly to move the filtered tap.
 vcode code 0 dc 0 pwl(0 63 10u 63 10.001u 32 20u 32 20.001u 63)
 bcode0 code0_source 0 v={vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
 bcode1 code1_source 0 v={vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))

@@ -91,3 +91,34 @@ Rows refused without a schematic path
    "pixel has no schematic", although each bench ran under ``signoff sim``. signoff asks for the schematic
    netlist of every cell when it varies a corner condition. The configuration now names the xschem netlists
    as both the netlist and the schematic.
+
+VREF buffer phase margin short at ff_hot
+   The first compensation of the VREF buffer, a 15 by 15 um Miller capacitor with a 10 kOhm nulling
+   resistor, crossed over at 3.5 MHz with 54 deg of phase margin at ff_hot. A nulling resistor of 1/gm only
+   removes the right-half-plane zero, and the output pole (the output stage's gm over the 1.5 pF of
+   decoupling, near 6 MHz) stayed close to the crossover. A 20 by 20 um capacitor with about 19 kOhm moved
+   the zero into the left half plane and gave 68 to 77 deg, before the noise fix below enlarged the
+   capacitor again.
+
+VREF buffer above its current budget
+   With six output units and six nfet sink units the buffer drew 10.2 to 11.0 uA. Each sink unit runs with
+   VREF on its drain, far above its diode's drain, and carried about 1.2 uA instead of 1 uA. The resistor
+   sink of the next entry replaced the units, and the buffer now draws 6.5 to 6.9 uA with its tail.
+
+Dark noise over its limit with the VREF buffer
+   With an nfet sink mirrored five to one from the buffer's own bias diode, VREF carried 344 uV rms at tt,
+   85 C, and noise.output_uv rose to 823 uV at tt and 858 uV at ff_hot. The white noise of the bias chain
+   was multiplied by the mirror ratio and reached VREF above the loop's crossover, and the 0.85 pF Miller
+   capacitor left about 110 uV of the pair's noise in band. The sink is now four 50 kOhm res_high_po units,
+   the column_bias leg is the pair's tail, the Miller capacitor is 35 by 35 um (about 2.5 pF) and the
+   decoupling two units. noise.output_uv is then 654, 639 and 668 uV at tt, ss_cold and ff_hot, against
+   638, 624 and 651 uV without the buffer.
+
+Loop bench found no AC plots
+   ngspice numbers the plots of every analysis in one sequence, so after the search's operating points the
+   first AC run of vref_loop was ac9, and names such as ac1 found nothing. The bench keeps ``$curplot``
+   after each run and reads the earlier plot through it.
+
+Droop read in steps of 10 uV
+   A level passed between plots through ``set`` and ``$&`` keeps six digits, so the difference of two
+   1.1 V levels came out as 0.2 mV flat. The droop and the offset are now taken inside one plot.

@@ -161,4 +161,4 @@ C {devices/lab_pin.sym} 1220 620 0 1 {name=l29 lab=buffer_bias}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l30 lab=ibias}
 C {devices/lab_pin.sym} 1220 680 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1220 650 0 1 {name=l32 lab=vss}
-T {one unit sinks the 1 uA that biases the vref buffer} 1240 590 0 0 0.2 0.2 {}
+T {one unit is the 1 uA tail of the vref buffer input pair} 1240 590 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ follows.
                       ^              +---- [cds_amp] ---> out (to the ADC)      |
                     ibias                      ^                                |
                                           vcm [dac]                             |
-  vref (both pixels) <------------ [dac] <------------ code[5:0] ---------------+
+  vref (both pixels) <-- [vref_buffer] <-- [dac] <---- code[5:0] ---------------+
 ```
 
 ## Blocks
@@ -27,12 +27,13 @@ follows.
 | cell | source | contents |
 |---|---|---|
 | pixel | xschem/pixel.sch | pfet_01v8 reset to VREF, nfet_03v3_nvt follower (1 um by 0.9 um), nfet_01v8 select with its body on col, pfet_01v8 feedback transistor (two fingers sharing the drain on FD), input inverters for rst_b and sel |
-| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA |
+| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA, the 1 uA tail of the VREF buffer |
 | ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA |
 | cds_amp | xschem/cds_amp.sch | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2 |
 | comparator | xschem/comparator.sch | StrongARM latch with a PMOS input pair and an SR latch |
 | dac | xschem/dac.sch | res_high_po string from VSS to VDD with a row-column tap decoder for VREF, and a separate divider for VCM |
-| column | spice/column.spice | the cells above, wired, with the estimated column-line load |
+| vref_buffer | xschem/vref_buffer.sch | unity-gain buffer from the DAC tap to VREF: nfet_01v8 pair with a pfet_01v8_lvt mirror, pfet_01v8_lvt common-source output with a res_high_po sink, Miller compensation, 2.9 pF of decoupling, about 6.5 uA |
+| column | spice/column.spice | the cells above, wired, with the estimated loads of the column line and VREF |
 | column_logic | logic/column_logic.sv | the 6-bit search, run in ngspice through d_cosim and Icarus |
 
 ## Ports of the column

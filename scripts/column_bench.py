@@ -9,6 +9,7 @@ NUMBER = r'(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)'
 SETTLED = re.compile(r'^settled ([0-9]+) %s %s %s$' % (NUMBER, NUMBER, NUMBER))
 STROBE = re.compile(r'^blanking_strobe ([0-9]+) %s$' % NUMBER)
 CODES = 64
+LOGIC_IMAGE = 'build/logic/column_logic.vvp'
 STROBES = 6
 
 
@@ -25,6 +26,10 @@ def compose(body, root, header, netlist):
 
 def simulate(name, root, header, netlist, folder):
     body = open(os.path.join(root, 'benches', name + '.sp')).read()
+
+    # d_cosim starts without its image and leaves the code at zero, which some figures would pass
+    if 'd_cosim' in body and not os.path.isfile(os.path.join(root, LOGIC_IMAGE)):
+        raise BenchError('%s: the search logic is not built (%s)' % (name, LOGIC_IMAGE))
     deck = os.path.join(folder, name + '.sp')
     with open(deck, 'w') as handle:
         handle.write(compose(body, root, header, netlist))

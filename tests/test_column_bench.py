@@ -148,3 +148,10 @@ def test_calibration_reports_tracking(monkeypatch):
         'calibration': ['code_start = 63', 'code_searched = 27', 'reference_error_signed_mv = -3.5']})
     report = column_bench.calibration('/root', 'h', 'n', '/run', 0.45)
     assert report['vref_tracking_mv'] == pytest.approx(2.5)
+
+
+def test_missing_logic_image_fails(tmp_path):
+    (tmp_path / 'benches').mkdir()
+    (tmp_path / 'benches' / 'column.sp').write_text('title\n.model search d_cosim simulation="ivlng"\n')
+    with pytest.raises(column_bench.BenchError):
+        column_bench.simulate('column', str(tmp_path), 'h', 'n', str(tmp_path))

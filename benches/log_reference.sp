@@ -8,9 +8,10 @@ ipd_ref pd_ref 0 1n
 
 * search with the reference released at 1 nA and the main pixel held in reset
 * log reference frame: reset with autozero from 240 us, az falls half a clock before ref_rst_b rises, 5 clocks of integration
+* ref_sel falls a clock after smp, so that the column does not move while the sample switch opens
 * hold of 20 clocks, then the main frame: reset from 510 us, rst_b rises at 530 us, smp falls exactly 1 ms later
 vref_rst ref_rst_b_source 0 pwl(0 0 40u 0 {40u+tr} {vdd} 240u {vdd} {240u+tr} 0 260u 0 {260u+tr} {vdd})
-vref_sel ref_sel_source 0 pwl(0 0 40u 0 {40u+tr} {vdd} 310u {vdd} {310u+tr} 0)
+vref_sel ref_sel_source 0 pwl(0 0 40u 0 {40u+tr} {vdd} 320u {vdd} {320u+tr} 0)
 vrst rst_b_source 0 pwl(0 0 530u 0 {530u+tr} {vdd})
 vsel sel_source 0 pwl(0 0 510u 0 {510u+tr} {vdd})
 vaz az_source 0 pwl(0 0 240u 0 {240u+tr} {vdd} 255u {vdd} {255u+tr} 0 510u 0 {510u+tr} {vdd} 525u {vdd} {525u+tr} 0)

@@ -216,3 +216,9 @@ Loop bench found no AC plots
 Droop read in steps of 10 uV
    A level passed between plots through ``set`` and ``$&`` keeps six digits, so the difference of two
    1.1 V levels came out as 0.2 mV flat. The droop and the offset are now taken inside one plot.
+
+Log reference read 11 to 14 mV high with the drawn amplifier
+   The log_reference bench deselected the reference pixel on the same edge as the end of its sample, so col
+   fell to 0 V while the input switch of the extracted cds_amp was still opening, and the held log reference
+   rose by 13.5 mV at tt (0.4 mV on the schematic). The reference now stays selected for one clock after smp
+   falls, as the main pixel does after its own sample.

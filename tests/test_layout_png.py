@@ -23,7 +23,7 @@ def test_missing_cell_exits_nonzero():
 
 
 def test_small_layout_drawn(tmp_path):
-    db = pytest.importorskip('klayout.db')
+    import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell('square')

@@ -157,7 +157,7 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
      - The comparator decided about 3 mV wrong without mismatch, from kickback of the latch pair onto the
        column while the decision was open.
      - Calibration code near its limit once mismatch is added
-     - A preamplifier (a PMOS pair with 150 kohm res_high_po loads, gain near 4, 2 uA) sits between the
+     - A preamplifier (a PMOS pair with 150 kohm res_high_po loads, 2 uA) sits between the
        inputs and the StrongARM latch and isolates the column from the latch.
      - ``comparator_decision.kickback_open_mv``; ``calibration.ref_error_mv`` over 30 samples (own row
        ``reference_mismatch``)

@@ -5,38 +5,42 @@ pixel integrates its photocurrent on the floating diffusion (FD) for 1 ms. A PMO
 to FD, gated by the follower output, compresses strong light logarithmically, so the output stays unsaturated and
 monotonic from 1 pA to 100 nA. The position of the logarithmic region depends on VREF and on the feedback
 transistor's threshold, so a reference twin of the pixel, driven at 1 nA, is held at 0.45 V on the column line by
-a 6-bit successive-approximation search of VREF. The search runs at power-up and in every frame's blanking. A
-switched-capacitor double-sampling amplifier of gain one reads the column for the column-parallel ADC that
-follows.
+a 6-bit successive-approximation search of VREF. The search runs at power-up and in every frame's blanking, and a
+unity-gain buffer drives VREF from the DAC so that the pixels' photocurrents do not move it. After each search
+the reference pixel is double-sampled itself and that level, the log reference, is held on out for the ADC, so
+that the ISP can read where 1 nA lies in the chip's present logarithmic region. A switched-capacitor
+double-sampling amplifier of gain one reads the column for the column-parallel ADC that follows.
 
 ```
                                             vtarget (0.45 V)
                                                   |
-  pd ------ [pixel] -----+                        v
-  pd_ref -- [pixel] -----+--- col ---+---- [comparator] --- cmp_out ---> [column_logic]
-  (reference twin)       |           |            ^                          |  |
-                 [column_bias]       |            +------- cmp_clk ----------+  |
-                      ^              +---- [cds_amp] ---> out (to the ADC)      |
-                    ibias                      ^                                |
-                                          vcm [dac]                             |
-  vref (both pixels) <-- [vref_buffer] <-- [dac] <---- code[5:0] ---------------+
+  pd ------ [pixel] ---+                          v
+  pd_ref -- [pixel] ---+--- col ---+------ [comparator] --- cmp_out ---> [column_logic]
+  (reference twin)     |           |              ^                          |  |
+       ^        [column_bias]      |              +------- cmp_clk ----------+  |
+       |            ^              +------ [cds_amp] ---> out (to the ADC)      |
+  [row_driver]    ibias                        ^                                |
+                                        vcm [dac, own divider]                  |
+  vref (both pixels) <-- [vref_buffer] <-- [dac] <-------- code[5:0] -----------+
 ```
 
 ## Blocks
 
 | cell | source | contents |
 |---|---|---|
-| pixel | xschem/pixel.sch, layout/pixel.tcl | pfet_01v8 reset to VREF, nfet_03v3_nvt follower (1 um by 0.9 um), nfet_01v8 select in an isolated p-well with its body on col, pfet_01v8 feedback transistor (four single fingers sharing their drains on FD) |
-| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA |
-| pixel | xschem/pixel.sch | pfet_01v8 reset to VREF, nfet_03v3_nvt follower (1 um by 0.9 um), nfet_01v8 select with its body on col, pfet_01v8 feedback transistor (two fingers sharing the drain on FD), input inverters for rst_b and sel |
-| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA, the 1 uA tail of the VREF buffer |
+| pixel | xschem/pixel.sch, layout/pixel.tcl | two 2.5 um pfet_01v8 reset devices to VREF, two 0.5 um by 4 um pfet_01v8 feedback fingers sharing the drain on FD, nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8 select fingers in an isolated p-well with the body on col |
+| row_driver | xschem/row_driver.sch | inverter pairs that buffer rst_b and sel for one pixel row, outside the pixel |
+| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA, 1 uA each for the VREF buffer's tail and the comparator's preamplifier |
 | ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA |
-| cds_amp | xschem/cds_amp.sch, layout/cds_amp.tcl | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2 |
-| comparator | xschem/comparator.sch | StrongARM latch with a PMOS input pair and an SR latch |
-| dac | xschem/dac.sch | res_high_po string from VSS to VDD with a row-column tap decoder for VREF, and a separate divider for VCM |
+| cds_amp | xschem/cds_amp.sch, layout/cds_amp.tcl | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2, the OTA drawn inside |
+| comparator | xschem/comparator.sch | preamplifier (pfet_01v8_lvt pair, 150 kohm res_high_po loads, 2 uA), StrongARM latch with a PMOS input pair, SR latch |
+| dac | xschem/dac.sch | res_high_po string from VSS to VDD with a row-column tap decoder, and a separate divider for VCM |
 | vref_buffer | xschem/vref_buffer.sch | unity-gain buffer from the DAC tap to VREF: nfet_01v8 pair with a pfet_01v8_lvt mirror, pfet_01v8_lvt common-source output with a res_high_po sink, Miller compensation, 2.9 pF of decoupling, about 6.5 uA |
 | column | spice/column.spice | the cells above, wired, with the estimated loads of the column line and VREF |
 | column_logic | logic/column_logic.sv | the 6-bit search, run in ngspice through d_cosim and Icarus |
+
+The VREF taps run from 0.5 VDD to 0.833 VDD in 63 steps of VDD/189. The buffer follows every tap within 1 mV at
+every corner and crossing, and holds VREF within 0.6 mV from no light to 2 uA on the main pixel.
 
 ## Ports of the column
 
@@ -52,7 +56,7 @@ follows.
 | code0 to code5 | digital in | DAC code from the search logic, code5 the MSB |
 | cmp_clk | digital in | comparator strobe, high evaluates |
 | cmp_out | digital out | latched decision, high when col is above vtarget |
-| out | analog out | VCM + (C1/C2)(reset level - signal level), rising with light |
+| out | analog out | VCM + (C1/C2)(reset level - signal level), rising with light; after each search it holds the log reference |
 
 ## Search logic
 
@@ -69,87 +73,147 @@ follows.
 A search holds the previous code for two clocks while the reference settles, then tries each bit for three clocks,
 MSB first. A bit is kept while cmp_out is low.
 
-## Results
+## Search logic
 
-Every figure below comes from a transistor-level simulation of the schematic netlists (no layout is drawn yet):
-the `signoff run signoff/column.toml` that `.ci/run` made on a clean clone of commit 40e003e, with the seeds that
-signoff fixes. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and capacitors; ff_hot is
-ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply corner. That run
-ended SIGNOFF OPEN, with only the rows listed in `signoff/pending` open, and its spec check took 544 s on
-8 cores.
+| port | direction | description |
+|---|---|---|
+| clk | in | 100 kHz, both edges used |
+| reset | in | active high, asserted at once, released on a rising edge after two clocks |
+| start | in | a search starts at the first rising edge with start high while idle |
+| cmp_out | in | sampled on the rising edge that ends each bit |
+| code[5:0] | out | 32 after reset; changes only on rising edges |
+| cmp_clk | out | rises on the falling edge of each bit's third clock, falls on the next rising edge |
+| busy | out | high for exactly the 20 clocks of a search |
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_typical, function | column.span_mv | at least 300 mV | 681.6 | 687.2 | 680.4 |
-| monotonic | transfer.min_step_mv | at least 5 mV | 26.8 | 28.4 | 29.1 |
-| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 33.3 | 36.8 | 26.4 |
-| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.6 | 3.9 | 5.1 |
-| calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.24 | | |
-| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 691 | 665 | 691 |
-| power | column.power_uw | at most 120 uW at tt | 50.5 | 45.2 | 59.8 |
-| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 11.8 | | |
-| amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 78.5 | 84.8 | 75.8 |
-| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 55.5 | 53.3 | 57.9 |
-| search_powerup | column.powerup_code_error_lsb | at most 1 LSB | 1 | 0 | 0 |
-| search_blanking | column.blanking_code_error_lsb | at most 1 LSB | 0 | 1 | 0 |
-| select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330 | 98 | 525 |
-| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 129, 0 | | |
+A search holds the previous code for two clocks while the reference settles, then tries each bit for three clocks,
+MSB first. A bit is kept while cmp_out is low.
 
-The searched codes are 26 or 27 at tt, 50 or 51 at ss_cold and 9 at ff_hot, against ideal codes of 27, 50 and
-9 from a sweep of all 64 codes on the same transistors. The whole-column run at tt below shows the power-up
-search, the 1 pA frame, the blanking search and the 100 nA frame.
-
-![whole column at tt](doc/column_transient.png)
-
-The model row and the flow rows have no bench yet, and the pixel's layout, the frame sequencer, the planted faults
-and the double-sampled logarithmic reference are not built. They are listed in `signoff/pending`. The logic
-bench checks the search around a behavioural comparator until the real-number model exists.
-
-signoff runs only the benches that a row reads, so the block benches `cds_amp_step`, `comparator_decision`,
-`dac_codes` and `logic_cosim` are not run in CI. They were run with `signoff sim` at the three corners while the
-blocks were designed: the comparator's offset sigma was 4.15 mV over 10 mismatch samples at tt, its decision
-took 50 to 115 ns at 1 mV of overdrive, the DAC's step was 9.1 to 10.0 mV with a DNL under 0.04 LSB, and the
-amplifier's gain was 0.9996 to 0.9998 with an offset under 0.04 mV.
+The frame controls (rst_b, sel, az, smp, ref_rst_b and ref_sel) still come from the benches' sources. The frame
+sequencer that will drive them from column_logic is not built yet.
 
 ## Layout
 
-cds_amp is drawn by `layout/cds_amp.tcl` from the kit's device generators. C1 and C2 are eight 7.75 um units
-placed ABBA over BAAB inside a ring of dummy units whose plates are tied to vss. The switches, the input
-inverters and the OTA sit in two rows below them, with the Miller capacitor to the right.
-`signoff run signoff/cds_amp.toml` checks DRC in the KLayout and Magic decks, LVS and the extraction, and holds
-the amplifier's gain between 0.99 and 1.01 on the extracted netlist (capacitance only), which the column
-simulates too. It ended SIGNOFF PASS. With the extracted amplifier in the column, `signoff run
-signoff/column.toml` ended SIGNOFF OPEN, and every row met except those listed in `signoff/pending`.
+The pixel and cds_amp are drawn by short Magic Tcl scripts from the kit's device generators (`make layout` writes
+build/pixel.gds and build/cds_amp.gds). In the pixel the reset and feedback devices share one n-well tied to
+VREF, the native follower sits in the substrate, and the four select fingers sit in an isolated p-well tied to
+col inside a deep n-well ringed at vdd. FD is one metal-1 bar away from the reset and select gate lines. In
+cds_amp C1 and C2 are eight 7.75 um units placed ABBA over BAAB inside a ring of dummy units whose plates are
+tied to vss. The switches, the input inverters and the OTA sit in two rows below them, with the Miller capacitor
+to the right. Every device of a drawn cell is a single finger in its schematic too, because Magic extracts each
+finger as a device of its own and the kit's model bins differ between a multi-finger device and its fingers.
 
-| figure (cds_amp_step, ota_loop) | netlist | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| gain | extracted | 0.99788 | 0.99815 | 0.99823 |
-| gain | schematic | 0.99961 | 0.99967 | 0.99979 |
-| offset_mv | extracted | -0.30 | 0.18 | 0.22 |
-| held output step for 0.8 V on col (droop_mv) | extracted | -1.59 | -1.37 | -1.12 |
-| phase_margin_deg | extracted | 84.6 | 89.2 | 83.2 |
-| phase_margin_deg | schematic | 78.6 | 84.8 | 76.0 |
+| cell | area | configuration | row on the cell alone (extracted, tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| pixel | 260 um2 | signoff/pixel.toml | select clip margin 330.6 / 96.1 / 527.4 mV, at least 50 |
+| cds_amp | 6117 um2 | signoff/cds_amp.toml | gain 0.9979 / 0.9981 / 0.9982, from 0.99 to 1.01 |
+
+Both configurations check DRC in the KLayout and Magic decks, LVS and the extraction (capacitance only). The
+column's configuration simulates both extracted netlists in every bench. The pictures are drawn by
+`make layout_png`.
+
+![pixel layout](doc/pixel_layout.png)
 
 ![cds_amp layout](doc/cds_amp_layout.png)
+
+## Results
+
+Every figure below comes from the `.ci/run` that was made on a clean clone of commit 03b8c07 with an empty
+HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
+every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and
+capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply
+corner, and the mismatch rows over 30 samples at tt. The column's run ended SIGNOFF OPEN, with only the rows of
+`signoff/pending` open, and the pixel's and the amplifier's runs ended SIGNOFF PASS. The whole `.ci/run` took
+7 min 56 s on 8 cores.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typical, function | column.span_mv | at least 300 mV | 736.8 | 733.7 | 688.2 |
+| monotonic | transfer.min_step_mv | at least 5 mV | 28.1 | 28.0 | 14.8 |
+| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 30.1 | | |
+| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.36 | 1.76 | 6.16 |
+| calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.79 | | |
+| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 624 | 614 | 634 |
+| power | column.power_uw | at most 120 uW at tt | 67.5 | 61.4 | 76.3 |
+| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 10.1 | | |
+| amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 84.6 | 89.2 | 83.2 |
+| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 56.0 | 53.8 | 58.3 |
+| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 129, 0 | | |
+| search_powerup | column.powerup_code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| search_blanking | column.blanking_code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330.1 | 97.2 | 525.1 |
+| vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.24 | 0.20 | 0.39 |
+| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.37 | -1.15 | -1.44 |
+| reset_drop | vref_load.reset_drop_mv | at most 10 mV | 3.21 | 3.10 | 3.12 |
+| bright_search | vref_load.bright_search_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| vref_stability | vref_loop.phase_margin_deg | at least 60 deg | 83.2 | 87.7 | 80.9 |
+| vref_tracking | calibration.vref_tracking_mv | at most 10 mV | 0.25 | 0.25 | 0.43 |
+| reference_mismatch | calibration.ref_error_mv, each of 30 samples | at most 30 mV | 24.5 at worst | | |
+| log_reference | log_reference.error_mv | at most 10 mV | 0.85 | 0.75 | 0.70 |
+| log_reference_mismatch (stretch) | log_reference.error_signed_mv, sigma of 30 samples | at most 17 mV | 14.5 | | |
+| log_slope (stretch) | transfer.slope_1n_10n_mv | 65 to 100 mV | 129.5 | 108.6 | 134.8 |
+
+The power rows at ss_cold and ff_hot are printed for reference; the specification holds power at tt only. The
+stretch row log_slope is not met: the feedback transistor stays near threshold, because a device in weak
+inversion spreads its 1 nA source-gate voltage over the corners by more than the window between the lowest DAC
+tap at ff_hot and the select clip at ss_cold (see doc/design_review.rst, R18 and R27). It gates nothing.
+
+The same run printed these figures that no row gates.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| searched code, power-up and blanking (ideal code from a sweep of all 64) | 27, 27 (27) | 50, 50 (50) | 9, 9 (9) |
+| transfer.slope_10n_100n_mv | 145.6 | 118.7 | 161.7 |
+| column.blanking_deviation_mv, held output at the six strobes of the blanking search | 1.08 | 1.12 | 1.95 |
+| log_reference.hold_droop_mv, change of the held log reference over its 20 clocks | 0.86 | 0.75 | 4.84 |
+| pixel_levels.c_fd_ff, FD capacitance with the 20 fF photodiode | 27.3 | 27.3 | 27.1 |
+| pixel_levels.code_spare_low, codes below the ideal search | 27.0 | 50.2 | 9.6 |
+| pixel_levels.junction_leakage_pa, bench junction at 85 C and 1.5 V | 0.0015 | 0.0015 | 0.0015 |
+| CPU time of the column bench (s) | 47 | 68 | 48 |
+| CPU time of the transfer bench (s) | 47 | 53 | 47 |
+| CPU time of the vref_load bench (s) | 34 | 35 | 32 |
+
+Most of the blanking deviation is the column's swing during the search coupling through about 1 fF of extracted
+wiring between col and the input side of C1. The log reference's droop at ff_hot is leakage on the summing node
+at 85 C. The whole-column run at tt below shows the power-up search, the 1 pA frame, the blanking search and the
+100 nA frame (`make column`).
+
+![whole column at tt](doc/column_transient.png)
+
+The crossings of the specification's ranges (slow and cold with low passives, fast and hot at 1.71 V, fast and
+hot with high passives, slow and hot at 1.71 V) were run once outside CI with each block's shortest bench, and
+are recorded in doc/crossings.rst. The design's failures and their fixes are in doc/design_notes.rst, and the
+review's findings with the runs that cover them in doc/design_review.rst.
+
+Two planted faults, each a patch in tests/faults/ that signoff applies to a copy: the select drawn without its
+deep n-well (caught by select_clip_margin in the column's configuration), and one C1 unit wired to C2's plate
+(caught by LVS in the amplifier's configuration). Both were caught in the run above.
+
+The model row and the flow rows have no bench yet, and the real-number model, the frame sequencer, the flow and
+the model and logic faults are not built. They are listed in `signoff/pending`. The logic bench checks the
+search around a behavioural comparator until the real-number model exists. signoff runs only the benches that a
+row reads, so the block benches `cds_amp_step` (in the column's configuration), `comparator_decision`,
+`dac_codes`, `logic_cosim` and `vref_tracking` are not run there. Their figures at the crossings are in
+doc/crossings.rst.
 
 ## Tools and commands
 
 The project needs ngspice 45 with d_cosim and Icarus support, xschem and Magic with the SKY130 PDK under
-`$PDK_ROOT`, Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command installed on this kind of
-machine. Only a signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is listed in `signoff/pending`.
-`$PDK_ROOT`, Icarus Verilog, Python 3 with pytest and the klayout module, and `signoff`, the sign-off command
-installed on this kind of machine. Only a
-signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending`.
+`$PDK_ROOT`, Icarus Verilog, Python 3, and `signoff`, the sign-off command installed on this kind of machine. Only
+a signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`. On a fresh machine of this kind, set up with:
+
+```
+apt-get update && apt-get install -y make
+python3 -m pip install pytest matplotlib klayout
+```
 
 | command | what it does |
 |---|---|
-| `make column` | netlists the cells, builds the logic, runs the whole-column bench at tt and draws `doc/column_transient.png` |
-| `make layout` | runs each Magic script in layout/ and writes the cell's GDS into build/ |
+| `make column` | the main job: netlists the cells, draws the layouts, builds the logic, runs the whole-column bench at tt and draws `doc/column_transient.png` |
 | `make test` | builds everything from source, runs the tests of the measurement scripts, then `signoff run` on every configuration in signoff/ |
-| `make test` | builds everything from source, runs the tests of the measurement scripts, then `signoff run signoff/column.toml` |
-| `make layout_png` | draws the layouts into `build/` and their pictures into `doc/` |
+| `make layout` | runs each Magic script in layout/ and writes the cell's GDS into build/ |
+| `make layout_png` | draws the pictures of the layouts into doc/ |
+| `signoff sim benches/crossings.toml BENCH --corner NAME` | runs one bench at one crossing |
 
-`bash .ci/run` installs what the tests need and calls `make test`.
+`bash .ci/run` installs what the two commands need and runs `make column` and `make test`.

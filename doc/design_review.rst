@@ -136,8 +136,9 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
        fixed pattern at 10 nA.
      - Weaker compression, fixed pattern near its limit
      - The inversion level stays, because a weak-inversion device does not fit the window of R27. The
-       device is four single fingers of 0.5 um by 4 um (8 um2 against 3.4 um2), which keeps its 1 nA
-       source-gate voltage inside the window.
+       device is two single fingers of 0.5 um by 4 um (4 um2 against 3.4 um2), which keeps its 1 nA
+       source-gate voltage inside the window. Four fingers cost the pixel loop its phase margin, and longer
+       fingers leave the window (doc/design_notes.rst).
      - ``transfer.slope_1n_10n_mv`` (stretch row ``log_slope``), ``transfer.slope_10n_100n_mv``,
        ``fpn.output_mv``
    * - R19

@@ -1,8 +1,6 @@
 Design notes
 ============
 
-Failures met while designing and drawing the column, each with its cause and fix. Each was seen in a
-schematic simulation at the corner named, or in the layout flow.
 Failures met while designing the column, each with its cause and fix. Each was seen in a schematic
 simulation at the corner named, or in the layout checks and extracted simulations of a drawn cell.
 
@@ -128,17 +126,19 @@ Four feedback fingers cost the pixel loop its margin
    130 mV in the kit's long-channel bins.
 
 Held output fell above 1 uA
-   With one 2.5 um reset switch the vref_load bench showed 6.2 to 6.5 mV of reset drop at 2 uA and a held
-   output that fell by 2.5 to 2.8 mV from 1 to 2 uA at every corner (overrange row at -2 mV), because the reset
-   level follows the switch's drop once the column has reached its floor. The reset switch is now two 2.5 um
-   devices.
+   With one 2.5 um reset switch the vref_load bench (extracted pixel, other cells schematic) showed 6.2 to 6.5
+   mV of reset drop at 2 uA and a held output that fell by 2.5 to 2.8 mV from 1 to 2 uA at every corner
+   (overrange row at -2 mV), because the reset level follows the switch's drop once the column has reached its
+   floor. The reset switch is now two 2.5 um devices.
 
 Comparator kickback while the decision is open
    The latch pair's kickback reached the column while the decision was still open, 3.6 mV at tt in the
-   comparator_decision bench, and 21 mV at the start of precharge. A preamplifier now sits in front of the
-   latch: a pfet_01v8_lvt pair at 2 uA from column_bias with 150 kohm res_high_po loads, whose outputs near
-   0.15 V give the latch pair its full drive. In the same bench the kickback while open fell to 0.44 to 1.4 mV
-   and the overall kickback to 0.8 to 1.9 mV over tt, ss_cold and ff_hot, at 46 to 74 ns of decision time.
+   comparator_decision bench on the schematic, and 21 mV at the start of precharge. A preamplifier now sits in
+   front of the latch: a pfet_01v8_lvt pair at 2 uA from column_bias with 150 kohm res_high_po loads, whose
+   outputs near 0.15 V give the latch pair its full drive. In the same bench the kickback while open fell to
+   0.44 to 1.4 mV and the overall kickback to 0.8 to 1.9 mV over tt, ss_cold and ff_hot, at 46 to 74 ns of
+   decision time.
+
 Multi-finger devices against the extraction
    Magic extracts every finger of a generated device as a device of its own. Plain ngspice gives a
    pfet_01v8 of 8 um by 2 um in two fingers 7% less current at the OTA's bias than two single-finger
@@ -186,6 +186,7 @@ Benches with an OTA of their own
    cds_amp_step and ota_loop benches were unknown. The step bench no longer has one, since its supply
    current is the amplifier's own (the inverters draw no static current), and column.toml lists ota as
    a cell for the loop bench's open-loop gain.
+
 VREF buffer phase margin short at ff_hot
    The first compensation of the VREF buffer, a 15 by 15 um Miller capacitor with a 10 kOhm nulling
    resistor, crossed over at 3.5 MHz with 54 deg of phase margin at ff_hot. A nulling resistor of 1/gm only

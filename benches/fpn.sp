@@ -23,7 +23,7 @@ vstart start 0 pwl(0 0 35u 0 {35u+tr} {vdd} 45u {vdd} {45u+tr} 0)
 .include spice/column.spice
 .include benches/fixture.inc
 .include benches/search_logic.inc
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_search.vvp"]
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ ain [clk reset start cmp_out] [clk_d reset_d start_d cmp_out_d] to_logic
 * a second posedge (0 to x, then x to 1) for the Verilog and clock it twice
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 alogic [clk_d reset_d start_d cmp_out_d] [code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d busy_d] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_search.vvp"]
 aout [code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d busy_d]
 + [code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive cmp_clk_drive busy_drive] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=5n t_fall=5n

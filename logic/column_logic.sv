@@ -1,23 +1,47 @@
 `timescale 1ns / 1ps
 
-module column_logic (
+module column_logic #(
+    parameter int INTEGRATION_CLOCKS = 100
+) (
     input  logic       clk,
     input  logic       reset,
-    input  logic       start,
     input  logic       cmp_out,
     output logic [5:0] code,
     output logic       cmp_clk,
-    output logic       busy
+    output logic       rst_b,
+    output logic       sel,
+    output logic       ref_rst_b,
+    output logic       ref_sel,
+    output logic       az,
+    output logic       smp,
+    output logic       main_valid,
+    output logic       reference_valid
 );
 
-  localparam logic [5:0] MIDSCALE = 6'b100000;
+  localparam int SEARCH_CLOCKS = 20;
+  localparam int RESET_CLOCKS = 2;
+  localparam int REFERENCE_CLOCKS = 7;
+  localparam int HOLD_CLOCKS = 21;
+
+  typedef enum logic [2:0] {
+    POWER_UP,
+    SEARCH,
+    REFERENCE,
+    REFERENCE_HOLD,
+    RESET,
+    INTEGRATION,
+    SAMPLE
+  } step_t;
 
   logic [1:0] reset_sync;
   logic       reset_local;
-  logic [1:0] phase;
-  logic [5:0] trial;
-  logic       strobe_window;
-  logic       strobe_armed;
+  step_t      step, next_step;
+  logic [6:0] count, next_count;
+  logic       first_search;
+  logic       search_start;
+  logic       search_busy;
+  logic       az_window;
+  logic       az_cut;
 
   // reset asserts at once and is released on a rising edge, so no register
   // leaves reset one clock before the others
@@ -27,43 +51,97 @@ module column_logic (
 
   assign reset_local = reset_sync[1];
 
-  // search sequencer
-  always_ff @(posedge clk or posedge reset_local)
-    if (reset_local) begin
-      code          <= MIDSCALE;
-      busy          <= 1'b0;
-      phase         <= 2'd0;
-      trial         <= 6'd0;
-      strobe_window <= 1'b0;
-    end else if (!busy) begin
-      if (start) begin
-        busy  <= 1'b1;
-        phase <= 2'd1;
-        trial <= 6'd0;
-      end
+  // step lengths
+  function automatic int unsigned step_clocks(step_t value);
+    case (value)
+      SEARCH:         return SEARCH_CLOCKS;
+      REFERENCE:      return REFERENCE_CLOCKS;
+      REFERENCE_HOLD: return HOLD_CLOCKS;
+      RESET:          return RESET_CLOCKS;
+      INTEGRATION:    return INTEGRATION_CLOCKS;
+      default:        return 1;
+    endcase
+  endfunction
+
+  function automatic step_t step_after(step_t value);
+    case (value)
+      SEARCH:         return REFERENCE;
+      REFERENCE:      return REFERENCE_HOLD;
+      REFERENCE_HOLD: return RESET;
+      RESET:          return INTEGRATION;
+      INTEGRATION:    return SAMPLE;
+      default:        return SEARCH;
+    endcase
+  endfunction
+
+  always_comb
+    if (count + 1 >= step_clocks(step)) begin
+      next_step  = step_after(step);
+      next_count = '0;
     end else begin
-      strobe_window <= phase == 2'd1 && trial != 6'd0;
-
-      if (phase != 2'd2) phase <= phase + 2'd1;
-      else begin
-        phase <= 2'd0;
-        trial <= trial == 6'd0 ? MIDSCALE : trial >> 1;
-
-        if (trial == 6'd0) code <= MIDSCALE;
-        else code <= (cmp_out ? code & ~trial : code) | (trial >> 1);
-
-        if (trial == 6'd1) busy <= 1'b0;
-      end
+      next_step  = step;
+      next_count = count + 7'd1;
     end
 
-  // strobe on the falling edge
-  always_ff @(negedge clk or posedge reset_local)
-    if (reset_local) strobe_armed <= 1'b0;
-    else strobe_armed <= strobe_window;
+  assign search_start = next_step == SEARCH && next_count == 0;
 
-  // cmp_clk rises with strobe_armed on a falling edge and falls with
-  // strobe_window on the next rising edge. The two registers never switch
-  // at the same edge, so the gate cannot glitch.
-  assign cmp_clk = strobe_armed & strobe_window;
+  // frame sequencer
+  // The outputs are registered from the next step, so each changes on a
+  // rising edge without glitches.
+  always_ff @(posedge clk or posedge reset_local)
+    if (reset_local) begin
+      step            <= POWER_UP;
+      count           <= '0;
+      first_search    <= 1'b1;
+      rst_b           <= 1'b0;
+      sel             <= 1'b0;
+      ref_rst_b       <= 1'b0;
+      ref_sel         <= 1'b0;
+      smp             <= 1'b0;
+      az_window       <= 1'b0;
+      main_valid      <= 1'b0;
+      reference_valid <= 1'b0;
+    end else begin
+      step  <= next_step;
+      count <= next_count;
+      if (step == SEARCH && next_step != SEARCH) first_search <= 1'b0;
+
+      sel   <= next_step == RESET || next_step == INTEGRATION || next_step == SAMPLE;
+      rst_b <= next_step == INTEGRATION || next_step == SAMPLE;
+      smp   <= next_step == RESET || next_step == INTEGRATION || next_step == REFERENCE;
+
+      // the reference stays selected for one clock after smp falls, because
+      // its column step on the sampling edge would reach the held output
+      ref_sel <= next_step == SEARCH || next_step == REFERENCE
+          || (next_step == REFERENCE_HOLD && next_count == 0);
+      ref_rst_b <= next_step == SEARCH
+          || (next_step == REFERENCE && next_count >= RESET_CLOCKS)
+          || (next_step == REFERENCE_HOLD && next_count == 0);
+
+      az_window <= (next_step == RESET || next_step == REFERENCE) && next_count < RESET_CLOCKS;
+
+      main_valid <= next_step == SEARCH && !first_search;
+      reference_valid <= next_step == REFERENCE_HOLD && next_count != 0;
+    end
+
+  // az falls half a clock before the reset is released, so the reset level
+  // is sampled with fd still clamped
+  always_ff @(negedge clk or posedge reset_local)
+    if (reset_local) az_cut <= 1'b0;
+    else az_cut <= az_window && count == RESET_CLOCKS - 1;
+
+  // az rises with az_window on a rising edge and falls with az_cut on the
+  // next falling edge, so the gate cannot glitch
+  assign az = az_window & ~az_cut;
+
+  column_search search (
+      .clk(clk),
+      .reset(reset_local),
+      .start(search_start),
+      .cmp_out(cmp_out),
+      .code(code),
+      .cmp_clk(cmp_clk),
+      .busy(search_busy)
+  );
 
 endmodule

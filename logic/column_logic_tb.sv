@@ -25,7 +25,7 @@ module column_logic_tb;
   realtime    busy_fall = 0.0;
   int         strobes = 0;
 
-  column_logic dut (
+  column_search dut (
       .clk(clk),
       .reset(reset),
       .start(start),

@@ -9,7 +9,7 @@ NUMBER = r'(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)'
 SETTLED = re.compile(r'^settled ([0-9]+) %s %s %s$' % (NUMBER, NUMBER, NUMBER))
 STROBE = re.compile(r'^blanking_strobe ([0-9]+) %s$' % NUMBER)
 CODES = 64
-LOGIC_IMAGE = 'build/logic/column_logic.vvp'
+LOGIC_IMAGE = 'build/logic/column_search.vvp'
 STROBES = 6
 
 

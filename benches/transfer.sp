@@ -54,6 +54,7 @@ while index < 16
   let sample_time = 250e-6 + index*1040e-6 + 1032e-6
   meas tran held_now find v(out) at=$&sample_time
   let held[index] = held_now
+  echo "held $&index $&held_now"
   let index = index + 1
 end
 

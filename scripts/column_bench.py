@@ -9,7 +9,7 @@ NUMBER = r'(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)'
 SETTLED = re.compile(r'^settled ([0-9]+) %s %s %s$' % (NUMBER, NUMBER, NUMBER))
 STROBE = re.compile(r'^blanking_strobe ([0-9]+) %s$' % NUMBER)
 CODES = 64
-LOGIC_IMAGE = 'build/logic/column_search.vvp'
+LOGIC_IMAGE = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 STROBES = 6
 
 
@@ -28,8 +28,12 @@ def simulate(name, root, header, netlist, folder):
     body = open(os.path.join(root, 'benches', name + '.sp')).read()
 
     # d_cosim starts without its image and leaves the code at zero, which some figures would pass
-    if 'd_cosim' in body and not os.path.isfile(os.path.join(root, LOGIC_IMAGE)):
-        raise BenchError('%s: the search logic is not built (%s)' % (name, LOGIC_IMAGE))
+    images = LOGIC_IMAGE.findall(body)
+    if 'd_cosim' in body and not images:
+        raise BenchError('%s: d_cosim names no logic image' % name)
+    for image in images:
+        if not os.path.isfile(os.path.join(root, image)):
+            raise BenchError('%s: the logic is not built (%s)' % (name, image))
     deck = os.path.join(folder, name + '.sp')
     with open(deck, 'w') as handle:
         handle.write(compose(body, root, header, netlist))

@@ -152,6 +152,14 @@ def test_calibration_reports_tracking(monkeypatch):
 
 def test_missing_logic_image_fails(tmp_path):
     (tmp_path / 'benches').mkdir()
+    (tmp_path / 'benches' / 'column.sp').write_text(
+        'title\n.model frame d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic.vvp"]\n')
+    with pytest.raises(column_bench.BenchError, match='not built'):
+        column_bench.simulate('column', str(tmp_path), 'h', 'n', str(tmp_path))
+
+
+def test_unnamed_logic_image_fails(tmp_path):
+    (tmp_path / 'benches').mkdir()
     (tmp_path / 'benches' / 'column.sp').write_text('title\n.model search d_cosim simulation="ivlng"\n')
-    with pytest.raises(column_bench.BenchError):
+    with pytest.raises(column_bench.BenchError, match='names no logic image'):
         column_bench.simulate('column', str(tmp_path), 'h', 'n', str(tmp_path))

@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layout layout_png logic column test pytest signoff clean
+.PHONY: all netlists layout layout_png logic column flow test pytest signoff clean
 
 all: netlists layout logic
 
@@ -44,6 +44,9 @@ logic:
 column: all
 	signoff sim signoff/column.toml column --corner $(CORNER)
 	python3 scripts/plot_column.py build/signoff/column.sim.column/spec/column/$(CORNER)/column.raw doc/column_transient.png
+
+flow:
+	python3 scripts/flow_bench.py
 
 pytest:
 	python3 -m pytest -q tests

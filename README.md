@@ -91,6 +91,38 @@ MSB first. A bit is kept while cmp_out is low.
 The frame controls (rst_b, sel, az, smp, ref_rst_b and ref_sel) still come from the benches' sources. The frame
 sequencer that will drive them from column_logic is not built yet.
 
+## Logic flow
+
+column_logic is placed and routed by the kit's stock OpenROAD-flow-scripts on sky130hd. `make flow` runs
+scripts/run_flow.sh with flow/config.mk in build/flow on two cores and prints the figures that
+scripts/flow_bench.py reads from the flow's metrics. The bench `flow` of signoff/column.toml runs the same in its
+own folder. Every file in logic/ except the testbench is synthesised. Yosys reads them with its slang frontend,
+because its own reader rejects a function that returns the step type.
+
+Timing is repaired and reported at two corners in one run: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C). Both carry a 5% derate on cell and net delays, 0.95 early and 1.05 late. flow/column_logic.sdc is read
+again once the clock tree is built, so that the port budgets count from the mean clock arrival at the registers,
+and timing is repaired only then, with a hold margin of 0.1 ns.
+
+| port | budget |
+|---|---|
+| clk | 10 us period, both edges used |
+| cmp_out | arrives 0 to 1 us after the falling edge |
+| reset | at most 5 us to the synchroniser, with no removal check |
+| every output | settled 2.5 us ahead of the next rising edge |
+
+The outputs launched on the falling edge (cmp_clk, az) therefore have 2.5 us and set the worst setup slack. The
+figures below come from one run of `signoff sim signoff/column.toml flow --corner tt`.
+
+| figure | value |
+|---|---|
+| setup slack, slow corner | 2498.55 ns |
+| hold slack, fast corner (removal check of the synchronised reset) | 0.093 ns |
+| detailed-route and antenna violations | 0 |
+| cells, fill excluded | 344, of which 99 are tap cells |
+| die | 94.4 um x 94.4 um, 8916 um2 |
+| wall time | 154 s on 2 cores |
+
 ## Layout
 
 The pixel and cds_amp are drawn by short Magic Tcl scripts from the kit's device generators (`make layout` writes
@@ -199,7 +231,7 @@ doc/crossings.rst.
 ## Tools and commands
 
 The project needs ngspice 45 with d_cosim and Icarus support, xschem and Magic with the SKY130 PDK under
-`$PDK_ROOT`, Icarus Verilog, Python 3, and `signoff`, the sign-off command installed on this kind of machine. Only
+`$PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys's slang plugin), Python 3, and `signoff`, the sign-off command installed on this kind of machine. Only
 a signoff run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`. On a fresh machine of this kind, set up with:
 
@@ -214,6 +246,7 @@ python3 -m pip install pytest matplotlib klayout
 | `make test` | builds everything from source, runs the tests of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 | `make layout` | runs each Magic script in layout/ and writes the cell's GDS into build/ |
 | `make layout_png` | draws the pictures of the layouts into doc/ |
+| `make flow` | runs column_logic through the OpenROAD flow in build/flow and prints its slack and route figures |
 | `signoff sim benches/crossings.toml BENCH --corner NAME` | runs one bench at one crossing |
 
 `bash .ci/run` installs what the two commands need and runs `make column` and `make test`.

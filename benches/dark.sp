@@ -1,5 +1,5 @@
 dark frame after the power-up search and the log reference
-.option gmin=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * photocurrents
@@ -13,8 +13,12 @@ ipd_ref pd_ref 0 1n
 
 .control
 set num_threads=1
-save v(out) v(xcolumn.vcm) v(pd)
+save v(out) v(xcolumn.vcm) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd)
 tran 2u 1560u
+
+let half = 0.5*vecmax(v(vdd))
+let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
+meas tran code find bits at=245u
 
 * double-sampled dark output against vcm
 meas tran out_held find v(out) at=1555u

@@ -22,6 +22,7 @@ module column_logic #(
   localparam int RESET_CLOCKS = 2;
   localparam int REFERENCE_CLOCKS = 7;
   localparam int HOLD_CLOCKS = 21;
+  localparam int COUNT_BITS = $clog2(INTEGRATION_CLOCKS > HOLD_CLOCKS ? INTEGRATION_CLOCKS : HOLD_CLOCKS);
 
   typedef enum logic [2:0] {
     POWER_UP,
@@ -36,12 +37,15 @@ module column_logic #(
   logic [1:0] reset_sync;
   logic       reset_local;
   step_t      step, next_step;
-  logic [6:0] count, next_count;
+  logic [COUNT_BITS-1:0] count, next_count;
   logic       first_search;
   logic       search_start;
   logic       search_busy;
   logic       az_window;
   logic       az_cut;
+  logic       main_window;
+  logic       reference_window;
+  logic       valid_cut;
 
   // reset asserts at once and is released on a rising edge, so no register
   // leaves reset one clock before the others
@@ -54,23 +58,23 @@ module column_logic #(
   // step lengths
   function automatic int unsigned step_clocks(step_t value);
     case (value)
-      SEARCH:         return SEARCH_CLOCKS;
-      REFERENCE:      return REFERENCE_CLOCKS;
-      REFERENCE_HOLD: return HOLD_CLOCKS;
-      RESET:          return RESET_CLOCKS;
-      INTEGRATION:    return INTEGRATION_CLOCKS;
-      default:        return 1;
+      SEARCH:         step_clocks = SEARCH_CLOCKS;
+      REFERENCE:      step_clocks = REFERENCE_CLOCKS;
+      REFERENCE_HOLD: step_clocks = HOLD_CLOCKS;
+      RESET:          step_clocks = RESET_CLOCKS;
+      INTEGRATION:    step_clocks = INTEGRATION_CLOCKS;
+      default:        step_clocks = 1;
     endcase
   endfunction
 
   function automatic step_t step_after(step_t value);
     case (value)
-      SEARCH:         return REFERENCE;
-      REFERENCE:      return REFERENCE_HOLD;
-      REFERENCE_HOLD: return RESET;
-      RESET:          return INTEGRATION;
-      INTEGRATION:    return SAMPLE;
-      default:        return SEARCH;
+      SEARCH:         step_after = REFERENCE;
+      REFERENCE:      step_after = REFERENCE_HOLD;
+      REFERENCE_HOLD: step_after = RESET;
+      RESET:          step_after = INTEGRATION;
+      INTEGRATION:    step_after = SAMPLE;
+      default:        step_after = SEARCH;
     endcase
   endfunction
 
@@ -80,7 +84,7 @@ module column_logic #(
       next_count = '0;
     end else begin
       next_step  = step;
-      next_count = count + 7'd1;
+      next_count = count + 1'b1;
     end
 
   assign search_start = next_step == SEARCH && next_count == 0;
@@ -99,8 +103,8 @@ module column_logic #(
       ref_sel         <= 1'b0;
       smp             <= 1'b0;
       az_window       <= 1'b0;
-      main_valid      <= 1'b0;
-      reference_valid <= 1'b0;
+      main_window      <= 1'b0;
+      reference_window <= 1'b0;
     end else begin
       step  <= next_step;
       count <= next_count;
@@ -120,19 +124,27 @@ module column_logic #(
 
       az_window <= (next_step == RESET || next_step == REFERENCE) && next_count < RESET_CLOCKS;
 
-      main_valid <= next_step == SEARCH && !first_search;
-      reference_valid <= next_step == REFERENCE_HOLD && next_count != 0;
+      main_window <= next_step == SEARCH && !first_search;
+      reference_window <= next_step == REFERENCE_HOLD && next_count != 0;
     end
 
   // az falls half a clock before the reset is released, so the reset level
-  // is sampled with fd still clamped
+  // is sampled with fd still clamped, and each valid window closes half a clock
+  // before the edge that starts the next sample
   always_ff @(negedge clk or posedge reset_local)
-    if (reset_local) az_cut <= 1'b0;
-    else az_cut <= az_window && count == RESET_CLOCKS - 1;
+    if (reset_local) begin
+      az_cut    <= 1'b0;
+      valid_cut <= 1'b0;
+    end else begin
+      az_cut    <= az_window && count == RESET_CLOCKS - 1;
+      valid_cut <= (step == SEARCH || step == REFERENCE_HOLD) && count + 1 == step_clocks(step);
+    end
 
-  // az rises with az_window on a rising edge and falls with az_cut on the
-  // next falling edge, so the gate cannot glitch
-  assign az = az_window & ~az_cut;
+  // each output rises with its window on a rising edge and falls with its cut
+  // on a falling edge, so the gates cannot glitch
+  assign az              = az_window & ~az_cut;
+  assign main_valid      = main_window & ~valid_cut;
+  assign reference_valid = reference_window & ~valid_cut;
 
   column_search search (
       .clk(clk),

@@ -3,201 +3,239 @@
 module column_logic_tb;
 
   localparam realtime PERIOD = 10000.0;
-  localparam int SEARCH_CLOCKS = 20;
-  localparam int COMPARATOR_DELAY = 200;
+  localparam int CYCLE_CLOCKS = 151;
+  localparam int CODES = 64;
 
   logic       clk = 1'b0;
   logic       reset = 1'b0;
-  logic       start = 1'b0;
-  logic       cmp_out = 1'b0;
+  logic       cmp_out;
   logic [5:0] code;
   logic       cmp_clk;
-  logic       busy;
+  logic       rst_b;
+  logic       sel;
+  logic       ref_rst_b;
+  logic       ref_sel;
+  logic       az;
+  logic       smp;
+  logic       main_valid;
+  logic       reference_valid;
+  real        out;
+
+  real        photocurrent = 1e-9;
+  real        reference_photocurrent = 1e-9;
+  real        vtarget = 0.45;
 
   int         failures = 0;
   int         checks = 0;
   int         reset_unknowns = 0;
 
-  int         hidden = 0;
-  realtime    last_rise = 0.0;
-  realtime    last_fall = 0.0;
-  realtime    busy_rise = 0.0;
-  realtime    busy_fall = 0.0;
-  int         strobes = 0;
+  realtime    last_edge = 0.0;
+  realtime    cycle_start = -1.0;
+  int         cycle = 0;
+  bit         running = 1'b0;
+  bit         searched[CODES];
+  logic [5:0] searched_code = 6'd32;
+  int         wanted_codes[$];
 
-  column_search dut (
+  column_logic dut (
       .clk(clk),
       .reset(reset),
-      .start(start),
       .cmp_out(cmp_out),
       .code(code),
       .cmp_clk(cmp_clk),
-      .busy(busy)
+      .rst_b(rst_b),
+      .sel(sel),
+      .ref_rst_b(ref_rst_b),
+      .ref_sel(ref_sel),
+      .az(az),
+      .smp(smp),
+      .main_valid(main_valid),
+      .reference_valid(reference_valid)
+  );
+
+  column_model model (
+      .photocurrent(photocurrent),
+      .reference_photocurrent(reference_photocurrent),
+      .vtarget(vtarget),
+      .rst_b(rst_b),
+      .sel(sel),
+      .ref_rst_b(ref_rst_b),
+      .ref_sel(ref_sel),
+      .az(az),
+      .smp(smp),
+      .code(code),
+      .cmp_clk(cmp_clk),
+      .cmp_out(cmp_out),
+      .out(out)
   );
 
   always #(PERIOD / 2) clk = ~clk;
-
-  always @(posedge clk) last_rise = $realtime;
-  always @(negedge clk) last_fall = $realtime;
-
-  // behavioural comparator with its output latch
-  always @(posedge cmp_clk) cmp_out <= #COMPARATOR_DELAY (code > hidden);
-
-  function automatic logic [5:0] trial_code(int bit_index);
-    logic [5:0] upper_mask;
-    upper_mask = 6'b111111 << (bit_index + 1);
-    return (6'(hidden) & upper_mask) | (6'd1 << bit_index);
-  endfunction
+  always @(clk) last_edge = $realtime;
 
   function automatic void fail(string message);
     failures++;
-    $display("FAIL at %0t: %s (hidden code %0d)", $realtime, message, hidden);
+    $display("FAIL at %t: %s", $realtime, message);
   endfunction
 
-  // strobe timing and trial codes
-  always @(posedge cmp_clk) begin
-    int bit_index;
-    realtime expected;
-    bit_index = 5 - strobes;
-    expected = busy_rise + (4.5 + 3.0 * strobes) * PERIOD;
-    if (!busy || strobes > 5) fail("cmp_clk rose outside a search");
-    else begin
-      if ($realtime != last_fall || clk !== 1'b0 || $realtime != expected)
-        fail($sformatf("cmp_clk rose at %0t, expected %0t", $realtime, expected));
-      if (code !== trial_code(bit_index))
-        fail($sformatf("trial code %0d for bit %0d, expected %0d", code, bit_index,
-                       trial_code(bit_index)));
+  // expected controls, by half clock from the start of a search
+  // bits: rst_b sel ref_rst_b ref_sel az smp main_valid reference_valid cmp_clk
+  function automatic logic [8:0] expected_controls(int half, bit first);
+    int clock;
+    logic [8:0] value;
+    clock = half / 2;
+    value = '0;
+
+    if (clock < 20) begin
+      value[6] = 1'b1;
+      value[5] = 1'b1;
+      value[2] = !first && half < 39;
+      if (half >= 9 && half <= 39 && (half - 9) % 6 == 0) value[0] = 1'b1;
+    end else if (clock < 27) begin
+      value[5] = 1'b1;
+      value[3] = 1'b1;
+      value[6] = clock >= 22;
+      value[4] = half < 43;
+    end else if (clock < 48) begin
+      value[5] = clock == 27;
+      value[6] = clock == 27;
+      value[1] = clock >= 28 && half < 95;
+    end else if (clock < 50) begin
+      value[7] = 1'b1;
+      value[3] = 1'b1;
+      value[4] = half < 99;
+    end else if (clock < 150) begin
+      value[8] = 1'b1;
+      value[7] = 1'b1;
+      value[3] = 1'b1;
+    end else begin
+      value[8] = 1'b1;
+      value[7] = 1'b1;
     end
-    strobes++;
+    return value;
+  endfunction
+
+  function automatic string control_names(logic [8:0] bits);
+    string names[9] = '{"cmp_clk", "reference_valid", "main_valid", "smp", "az", "ref_sel",
+                        "ref_rst_b", "sel", "rst_b"};
+    string text = "";
+    for (int index = 0; index < 9; index++) if (bits[index]) text = {text, " ", names[index]};
+    return text;
+  endfunction
+
+  // a vtarget between the settled reference levels of code and code + 1, so that
+  // the ideal code is the given one
+  function automatic real target_for(int wanted);
+    real below, above;
+    below = model.settled_reference_column(wanted);
+    if (wanted == CODES - 1) return below + 0.01;
+    above = model.settled_reference_column(wanted + 1);
+    return 0.5 * (below + above);
+  endfunction
+
+  // every output half a nanosecond before each clock edge
+  always @(clk) begin
+    logic [8:0] actual, expected;
+    int half;
+    if (running) begin
+      #(PERIOD / 2 - 1.0);
+      half = int'(($realtime + 1.0 - cycle_start) / (PERIOD / 2)) - 1;
+      if (half >= 0) begin
+        half = half % (2 * CYCLE_CLOCKS);
+        actual = {rst_b, sel, ref_rst_b, ref_sel, az, smp, main_valid, reference_valid, cmp_clk};
+        expected = expected_controls(half, $realtime < cycle_start + CYCLE_CLOCKS * PERIOD);
+        checks++;
+        if (actual !== expected)
+          fail($sformatf("half clock %0d of a cycle: high%s, expected high%s", half,
+                         control_names(actual), control_names(expected)));
+
+        // the code holds from the end of one search to the start of the next
+        if (half >= 42 && code !== searched_code)
+          fail($sformatf("code %0d changed outside a search (searched %0d)", code, searched_code));
+      end
+    end
   end
 
-  always @(negedge cmp_clk)
-    if (!reset && ($realtime != last_rise || clk !== 1'b1))
-      fail("cmp_clk fell away from a rising clock edge");
+  // outputs change only on clock edges
+  always @(code or cmp_clk or rst_b or sel or ref_rst_b or ref_sel or az or smp or main_valid
+           or reference_valid)
+    if (running && !reset && $realtime != last_edge)
+      fail($sformatf("an output changed %t after a clock edge", $realtime - last_edge));
 
-  always @(code)
-    if (!reset && $realtime > 0 && ($realtime != last_rise || clk !== 1'b1))
-      fail("code changed away from a rising clock edge");
-
-  always @(posedge busy) busy_rise = $realtime;
-  always @(negedge busy) busy_fall = $realtime;
-
-  task automatic check_reset_state(string label);
-    int unknowns;
-    unknowns = 0;
-    for (int index = 0; index < 6; index++) if ($isunknown(code[index])) unknowns++;
-    if ($isunknown(cmp_clk)) unknowns++;
-    if ($isunknown(busy)) unknowns++;
-    reset_unknowns += unknowns;
-    if (unknowns != 0) fail($sformatf("%s: %0d unknown outputs", label, unknowns));
-    else if (code !== 6'd32 || cmp_clk !== 1'b0 || busy !== 1'b0)
-      fail($sformatf("%s: code %0d cmp_clk %b busy %b", label, code, cmp_clk, busy));
+  // each search against the model's ideal code
+  task automatic check_search(int wanted);
+    int ideal;
+    ideal = model.ideal_code();
+    checks++;
+    if (ideal != wanted) fail($sformatf("vtarget %f V gives ideal code %0d, not %0d", vtarget, ideal, wanted));
+    else if (code !== 6'(ideal)) fail($sformatf("search ended at code %0d, ideal code %0d", code, ideal));
+    else searched[ideal] = 1'b1;
+    searched_code = code;
   endtask
 
-  task automatic release_reset(string label);
+  task automatic check_reset_state(string label);
+    logic [14:0] outputs;
+    int unknowns;
+    outputs = {code, cmp_clk, rst_b, sel, ref_rst_b, ref_sel, az, smp, main_valid, reference_valid};
+    unknowns = 0;
+    for (int index = 0; index < 15; index++) if ($isunknown(outputs[index])) unknowns++;
+    reset_unknowns += unknowns;
+    checks++;
+    if (unknowns != 0) fail($sformatf("%s: %0d unknown outputs", label, unknowns));
+    else if (outputs !== {6'd32, 9'd0})
+      fail($sformatf("%s: code %0d, high%s", label, code,
+                     control_names({rst_b, sel, ref_rst_b, ref_sel, az, smp, main_valid,
+                                    reference_valid, cmp_clk})));
+  endtask
+
+  // reset released on a falling edge; the first search starts on the third rising edge
+  task automatic release_reset();
     @(negedge clk);
     reset = 1'b0;
     repeat (3) @(posedge clk);
-    #1;
-    check_reset_state(label);
-  endtask
-
-  // one search, started by a one-clock pulse between edges
-  task automatic run_search(int hidden_code, bit extra_start);
-    logic [5:0] previous;
-    int clocks;
-
-    @(negedge clk);
-    #(PERIOD / 4);
-    hidden = hidden_code;
-    previous = code;
-    strobes = 0;
-    start = 1'b1;
-
-    @(posedge clk);
-    #1;
-    if (busy !== 1'b1) fail("busy did not rise at the first edge with start high");
-    if ($realtime - 1 != last_rise || busy_rise != last_rise) fail("busy rose on the wrong edge");
-    @(negedge clk);
-    start = 1'b0;
-
-    // a start pulse during a search must be ignored
-    if (extra_start)
-      fork
-        begin
-          repeat (9) @(negedge clk);
-          start = 1'b1;
-          @(negedge clk);
-          start = 1'b0;
-        end
-      join_none
-
-    clocks = 1;
-    while (busy === 1'b1 && clocks < 4 * SEARCH_CLOCKS) begin
-      @(posedge clk);
-      #1;
-      if (busy === 1'b1) clocks++;
-      if (clocks <= 2 && busy === 1'b1 && code !== previous) fail("code moved while settling");
-    end
-
-    if (clocks != SEARCH_CLOCKS) fail($sformatf("busy seen for %0d clocks", clocks));
-    if (busy !== 1'b0) fail("search did not end");
-    if (busy_fall - busy_rise != SEARCH_CLOCKS * PERIOD)
-      fail($sformatf("busy lasted %0t", busy_fall - busy_rise));
-    if (strobes != 6) fail($sformatf("%0d strobes", strobes));
-    if (code !== 6'(hidden_code)) fail($sformatf("result %0d", code));
-
-    // the result must hold while idle
-    repeat (3) @(posedge clk);
-    #1;
-    if (busy !== 1'b0 || code !== 6'(hidden_code)) fail("result or busy moved after the search");
-    checks++;
+    cycle_start = $realtime;
+    running = 1'b1;
   endtask
 
   initial begin
-    $timeformat(-9, 0, " ns", 0);
+    int wanted;
+    int steps[9];
+    $timeformat(-6, 2, " us", 0);
 
-    // reset from power-up with the clock running
-    #(PERIOD / 8);
+    // reset test: reset asserted between edges before the first clock
+    #(PERIOD / 4);
     reset = 1'b1;
     #1;
-    check_reset_state("reset at power-up before any clock edge");
+    check_reset_state("reset before the first clock");
     repeat (2) @(posedge clk);
     #1;
     check_reset_state("reset held for two clocks");
-    release_reset("after reset release");
 
-    // every hidden code, rising then falling, with ignored extra starts
-    for (int value = 0; value < 64; value++) run_search(value, value % 2 == 1);
-    for (int value = 63; value >= 0; value--) run_search(value, value % 3 == 0);
+    // every code once, in an order with large steps, then steps of one and two codes and the ends
+    for (int index = 0; index < CODES; index++) wanted_codes.push_back((index * 37) % CODES);
+    steps = '{20, 21, 19, 22, 21, 63, 62, 0, 1};
+    foreach (steps[index]) wanted_codes.push_back(steps[index]);
 
-    // reset in the middle of a search
-    @(negedge clk);
+    for (cycle = 0; cycle < wanted_codes.size(); cycle++) begin
+      wanted = wanted_codes[cycle];
+      vtarget = target_for(wanted);
+      if (cycle == 0) release_reset();
+      repeat (20) @(posedge clk);
+      #1;
+      check_search(wanted);
+      while ($realtime < cycle_start + (cycle + 1) * CYCLE_CLOCKS * PERIOD - PERIOD / 2) @(posedge clk);
+    end
+
+    // a second reset in the middle of an integration
+    running = 1'b0;
+    repeat (60) @(posedge clk);
     #(PERIOD / 4);
-    hidden = 5;
-    strobes = 0;
-    start = 1'b1;
-    repeat (11) @(posedge clk);
-
-    // cmp_clk is high here, in the strobe of bit 3
-    #(PERIOD * 0.7);
-    start = 1'b0;
     reset = 1'b1;
     #1;
-    check_reset_state("reset during a search");
-    release_reset("after reset during a search");
-    run_search(41, 1'b0);
+    check_reset_state("reset during integration");
+    reset = 1'b0;
 
-    $display("failures = %0d", failures);
-    $display("checks = %0d", checks);
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $finish;
-  end
+    for (int index = 0; index < CODES; index++) if (!searched[index]) fail($sformatf("code %0d never searched", index));
 
-  // bounded run time
-  initial begin
-    #(PERIOD * 200 * 30);
-    fail("timeout");
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("reset_unknowns = %0d", reset_unknowns);

@@ -16,12 +16,6 @@ module column_search (
   logic [5:0] trial;
   logic       strobe_window;
   logic       strobe_armed;
-  logic [5:0] previous;
-  logic [5:0] result;
-  logic       applied;
-
-  // the last decision, taken on the rising edge that ends the search
-  assign result = cmp_out ? code & ~trial : code;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -30,14 +24,11 @@ module column_search (
       phase         <= 2'd0;
       trial         <= 6'd0;
       strobe_window <= 1'b0;
-      previous      <= MIDSCALE;
-      applied       <= 1'b0;
     end else if (!busy) begin
       if (start) begin
-        busy     <= 1'b1;
-        phase    <= 2'd1;
-        trial    <= 6'd0;
-        previous <= code;
+        busy  <= 1'b1;
+        phase <= 2'd1;
+        trial <= 6'd0;
       end
     end else begin
       strobe_window <= phase == 2'd1 && trial != 6'd0;
@@ -48,16 +39,9 @@ module column_search (
         trial <= trial == 6'd0 ? MIDSCALE : trial >> 1;
 
         if (trial == 6'd0) code <= MIDSCALE;
-        else if (trial != 6'd1) code <= result | (trial >> 1);
-        else begin
-          // A result next to the code in use is not applied, so that a reference
-          // lying on a code boundary does not toggle the code from frame to frame.
-          if (applied && ({1'b0, result} == previous + 7'd1 || {1'b0, previous} == result + 7'd1))
-            code <= previous;
-          else code <= result;
-          applied <= 1'b1;
-          busy    <= 1'b0;
-        end
+        else code <= (cmp_out ? code & ~trial : code) | (trial >> 1);
+
+        if (trial == 6'd1) busy <= 1'b0;
       end
     end
 

@@ -223,3 +223,31 @@ Log reference read 11 to 14 mV high with the drawn amplifier
    fell to 0 V while the input switch of the extracted cds_amp was still opening, and the held log reference
    rose by 13.5 mV at tt (0.4 mV on the schematic). The reference now stays selected for one clock after smp
    falls, as the main pixel does after its own sample.
+
+Release step set by the time step
+   The release step of the pixel (FD's jump when rst_b rises) came out 84.0 mV at tt in a bench of the pixel
+   alone with ngspice's default step control, 77.5 mV in the transfer deck and 68.3 mV with steps of at most
+   1 ns, and it converged to 70.4 mV at 0.02 ns and below. The default steps do not resolve how the channel
+   charge of the reset switches divides between FD and VREF during the 1.5 ns edge of the reset gate. In the
+   same deck an XSPICE inverter that drives nothing moved the step from 83.9 to 77.4 mV. The model's pixel
+   bench simulates the release at 0.02 ns steps. The column benches keep their steps, so their held outputs
+   from 1 to 5 pA lie about 6 mV above the converged figure at tt, and model.error_mv carries that.
+
+Model dark level at ff_hot
+   With the feedback transistor's table alone, the model's held output at 1 pA lay 14 mV under the
+   transistors at ff_hot. After the release FD sits 75 mV above VREF, which forward-biases the p+ drains of
+   the reset and feedback devices in the n-well at VREF, and at 85 C their saturation current of 0.66 pA
+   pulls FD most of the way back to VREF within the frame. The model now has this well current, with the
+   same drain term as the channel, fitted from FD held from 0.1 V below to 0.12 V above VREF. The largest
+   error at ff_hot fell to 5.8 mV.
+
+Model knee lost at ff_hot
+   The model's knee first came out as 1 fA at ff_hot. It was bisected between 1 fA and 1 uA, but at 85 C the
+   logarithmic level of a current under about a picoampere lies above the released reset level, so the
+   lower bound was not in the linear region. The search now steps down from 1 uA to the first current that
+   integrates linearly and bisects from there.
+
+Garbled rows in a deck's output
+   In a run of the follower deck the cpu_time line, printed through ``shell``, landed in the middle of a row
+   of ngspice's block-buffered output, where it would garble a parsed row. The model bench runs ngspice under
+   ``stdbuf -oL``.

@@ -185,16 +185,31 @@ hot with high passives, slow and hot at 1.71 V) were run once outside CI with ea
 are recorded in doc/crossings.rst. The design's failures and their fixes are in doc/design_notes.rst, and the
 review's findings with the runs that cover them in doc/design_review.rst.
 
-Two planted faults, each a patch in tests/faults/ that signoff applies to a copy: the select drawn without its
-deep n-well (caught by select_clip_margin in the column's configuration), and one C1 unit wired to C2's plate
-(caught by LVS in the amplifier's configuration). Both were caught in the run above.
+Three planted faults, each a patch in tests/faults/ that signoff applies to a copy: the select drawn without its
+deep n-well (caught by select_clip_margin in the column's configuration), one C1 unit wired to C2's plate
+(caught by LVS in the amplifier's configuration), and the follower drawn 11 um wide in the schematic and the
+layout (caught by model_sensitivity). The first two were caught in the run above. The third was written after
+it, and a run of the model bench at tt on a patched copy gave a C_FD of 33.8 fF and 24.7 mV/pA.
 
-The model row and the flow rows have no bench yet, and the real-number model, the frame sequencer, the flow and
-the model and logic faults are not built. They are listed in `signoff/pending`. The logic bench checks the
-search around a behavioural comparator until the real-number model exists. signoff runs only the benches that a
-row reads, so the block benches `cds_amp_step` (in the column's configuration), `comparator_decision`,
-`dac_codes`, `logic_cosim` and `vref_tracking` are not run there. Their figures at the crossings are in
-doc/crossings.rst.
+The flow rows have no bench yet, the column benches still take their frame controls from their own sources, and
+the flow and the logic fault are not built. They are listed in `signoff/pending`. The logic bench checks the search around a behavioural comparator, not the real-number
+model. signoff runs only the benches that a row reads, so the block benches `cds_amp_step` (in the column's
+configuration), `comparator_decision` (except inside the model bench), `dac_codes`, `logic_cosim` and
+`vref_tracking` are not run there. Their figures at the crossings are in doc/crossings.rst.
+
+## Real-number model
+
+model/column_model.sv models the column in real-number SystemVerilog for Icarus, driven by column_logic. The
+command bench `model` fits its parameters from block runs at each corner, runs the model through the transfer
+sweep and compares it with the transistor transfer curve at the same corner (doc/column_model.rst). These
+figures come from runs of `signoff sim signoff/column.toml model --corner NAME` made after the run above.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| model_agreement | model.error_mv | at most 20 mV | 6.59 | 5.68 | 5.81 |
+| model_sensitivity | model.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 29.57 | | |
+| | model.knee_pa, printed | | 9.42 | 11.41 | 7.53 |
+| | CPU time of the model bench (s) | | 83 | 102 | 86 |
 
 ## Tools and commands
 

@@ -1,5 +1,5 @@
 pixel parameters for the column model: feedback source-gate voltage, reset switch, FD capacitance and release step
-.option gmin=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
@@ -81,8 +81,7 @@ let supply = v(vdd)
 alter vrst dc=$&supply
 
 * release step in the dark
-* The reset gate's edge must be resolved: with steps of 1 ns to 2 us the step came out 68 to 84 mV
-* at tt against 70.4 mV converged at 0.02 ns and below.
+* the reset gate's edge is resolved in 0.02 ns steps, so that the step does not rest on the step control
 alter ipd dc=0
 tran 0.02n 0.4u 0 0.02n
 meas tran fd_reset find v(pd) at=0.09u

@@ -224,14 +224,17 @@ Log reference read 11 to 14 mV high with the drawn amplifier
    rose by 13.5 mV at tt (0.4 mV on the schematic). The reference now stays selected for one clock after smp
    falls, as the main pixel does after its own sample.
 
-Release step set by the time step
+Release step set by the charge tolerance
    The release step of the pixel (FD's jump when rst_b rises) came out 84.0 mV at tt in a bench of the pixel
    alone with ngspice's default step control, 77.5 mV in the transfer deck and 68.3 mV with steps of at most
-   1 ns, and it converged to 70.4 mV at 0.02 ns and below. The default steps do not resolve how the channel
-   charge of the reset switches divides between FD and VREF during the 1.5 ns edge of the reset gate. In the
-   same deck an XSPICE inverter that drives nothing moved the step from 83.9 to 77.4 mV. The model's pixel
-   bench simulates the release at 0.02 ns steps. The column benches keep their steps, so their held outputs
-   from 1 to 5 pA lie about 6 mV above the converged figure at tt, and model.error_mv carries that.
+   1 ns, and 70.4 mV at 0.02 ns and below. In the same deck an XSPICE inverter that drives nothing moved it
+   from 83.9 to 77.4 mV. Driven by the sequencer, the dark bench then read a sigma of 8.7 mV over 30
+   samples at tt, against 0.79 mV with code 32 from the bench, and one sample moved by 10 mV when only the
+   saved vectors changed. The reset gate rises in under 2 ns, and ngspice's default charge tolerance of
+   10 fC is a third of a volt on 27 fF, so the step control never held the charge on FD. Every bench now
+   sets chgtol to 0.1 fC. The same dark sample then agreed within 0.2 mV at reltol 1e-3 and 1e-4, and the
+   sigma fell to 0.41 mV. The step of about 56 mV in the column is ten times the few millivolts that the
+   plan expected. It is a fixed offset of every frame and of the log reference alike.
 
 Model dark level at ff_hot
    With the feedback transistor's table alone, the model's held output at 1 pA lay 14 mV under the
@@ -251,3 +254,19 @@ Garbled rows in a deck's output
    In a run of the follower deck the cpu_time line, printed through ``shell``, landed in the middle of a row
    of ngspice's block-buffered output, where it would garble a parsed row. The model bench runs ngspice under
    ``stdbuf -oL``.
+
+Digital clock ran Icarus backwards
+   A d_osc clock in place of the analog pulse halved the CPU time of a frame (13.6 s against 28.9 s for
+   the fpn deck at tt), but the transfer bench stopped with "time reversal in Icarus Shim VPI" at the first
+   trial code of each blanking search. The analog step that reached a clock edge was rejected after
+   d_cosim had already advanced Icarus to it. The clock stays an analog pulse, whose breakpoints keep the
+   steps at each edge short.
+
+Calibration code alternating between neighbours
+   With the frame sequencer, the vref_load bench at tt read 9.8 mV of VREF droop and a -9.4 mV overrange
+   step. The reference column at code 27 lay 0.4 mV under the target, so successive blanking searches
+   ended on 26 and 27 in turn, and above 500 nA the held output follows VREF because the column sits on
+   the load's floor. A dead band that kept the code in use for a result one code away removed it, but it
+   can hold the code 2 codes from ideal when a search itself lands 1 code low, so it was taken out again.
+   With the charge tolerance corrected (see the release step above) the same bench keeps code 27 in every
+   frame, and the search applies every result.

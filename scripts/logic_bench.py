@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["logic/column_search.sv", "logic/column_logic_tb.sv"]
+SOURCES = ["logic/column_search.sv", "logic/column_logic.sv", "model/column_model.sv", "logic/column_logic_tb.sv"]
 FIGURES = ("failures", "checks", "reset_unknowns")
 FIGURE_LINE = re.compile(r"^(\w+) = (\d+)$")
 

@@ -1,5 +1,5 @@
 calibration: search from code 63 with the column at the main pixel's reset level
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * photocurrents

@@ -1,6 +1,6 @@
 cds_amp double-sampling step, offset, settling and hold
 
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vsupply vdd 0 {vdd}
 iref ibias 0 2u

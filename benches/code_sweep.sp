@@ -1,5 +1,5 @@
 settled reference output for every dac code
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 * photocurrents
 ipd pd 0 0

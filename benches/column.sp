@@ -1,5 +1,5 @@
 whole column: power-up search, 1 pA frame, blanking search, 100 nA frame
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * photocurrents, the main one stepped while its pixel is in reset

@@ -1,7 +1,7 @@
 comparator decision testbench
 
 * gear and a tight reltol keep the hold latch from flipping on a long time step
-.option gmin=1e-15 chgtol=1e-15 method=gear reltol=1e-4
+.option gmin=1e-15 chgtol=1e-16 method=gear reltol=1e-4
 .param trial=1 trialv=0 offset=0
 
 vsupply vdd 0 {vdd}

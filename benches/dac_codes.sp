@@ -1,6 +1,6 @@
 dac code sweep testbench
 
-.option gmin=1e-15 chgtol=1e-15 method=gear
+.option gmin=1e-15 chgtol=1e-16 method=gear
 
 vsupply vdd 0 {vdd}
 

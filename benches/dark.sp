@@ -1,5 +1,5 @@
 dark frame after the power-up search and the log reference
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * photocurrents

@@ -1,5 +1,5 @@
 fixed pattern at 10 nA: power-up search, log reference and one frame
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * photocurrents

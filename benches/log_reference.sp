@@ -1,5 +1,5 @@
 log reference: power-up search, the log reference frame and its hold, then a 1 nA frame of the main pixel
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * photocurrents

@@ -1,7 +1,7 @@
 column_logic in d_cosim between transistor-level inverters
 .param hidden=41
 .csparam hidden_code={hidden}
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 .subckt bench_inverter in out vdd vss wn=1 wp=2 l=0.15
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}

@@ -1,5 +1,5 @@
 double-sampling amplifier parameters for the column model: gain, vcm, offset, hold and swing
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 dac taps and vref buffer offset for the column model
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u

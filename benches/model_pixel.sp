@@ -1,5 +1,5 @@
 pixel parameters for the column model: feedback source-gate voltage, reset switch, FD capacitance and release step
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u

@@ -1,5 +1,5 @@
 dark output noise, an estimate from .noise of the reset and autozero phase
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 * noise analyses need an input source, this one drives nothing
 vnoise_input noise_input 0 dc 0 ac 1

@@ -1,6 +1,6 @@
 cds_amp loop gain in the autozero and amplify phases
 
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vsupply vdd 0 {vdd}
 iref ibias 0 2u

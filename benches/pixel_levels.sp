@@ -1,5 +1,5 @@
 pixel levels under reset, select clip and FD capacitance
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u

@@ -1,5 +1,5 @@
 pixel cell levels under reset and select clip, with ideal row and column drives
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 vdd vdd 0 {vdd}
 vref vref 0 1.1

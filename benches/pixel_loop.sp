@@ -1,5 +1,5 @@
 pixel feedback loop at 100 nA
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 * supplies and bias
 vdd vdd 0 {vdd}

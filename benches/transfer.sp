@@ -1,5 +1,5 @@
 transfer curve: frames at 1-2-5 steps from 1 pA to 100 nA, each followed by its blanking search
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
 * frames of 1510 us, the first reset at 520 us; each photocurrent is

@@ -1,5 +1,5 @@
 vref load: dark power-up search, frames from 20 nA to 2 uA on the main pixel, and the blanking search after the 2 uA frame
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 .param first=520u
 .param frame=1510u

@@ -1,5 +1,5 @@
 vref buffer loop gain at no light and at 2 uA
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 * supplies, bias and target
 vdd vdd 0 {vdd}

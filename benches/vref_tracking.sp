@@ -1,5 +1,5 @@
 vref buffer tracking over all codes, search trial steps and the pixel reset charge
-.option gmin=1e-15 chgtol=1e-15
+.option gmin=1e-15 chgtol=1e-16
 
 * supplies and bias
 vdd vdd 0 {vdd}

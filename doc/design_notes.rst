@@ -232,8 +232,9 @@ Release step set by the charge tolerance
    samples at tt, against 0.79 mV with code 32 from the bench, and one sample moved by 10 mV when only the
    saved vectors changed. The reset gate rises in under 2 ns, and ngspice's default charge tolerance of
    10 fC is a third of a volt on 27 fF, so the step control never held the charge on FD. Every bench now
-   sets chgtol to 1 fC. The same dark sample then agreed within 0.2 mV at reltol 1e-3 and 1e-4, and the
-   sigma fell to 0.41 mV. The step of about 56 mV in the column is ten times the few millivolts that the
+   sets chgtol to 0.1 fC. The same dark sample then agreed within 0.2 mV at reltol 1e-3 and 1e-4, and the
+   sigma fell to 0.41 mV. At 1 fC the sigma was 0.88 mV, so the tighter tolerance stays, at about 10% more
+   CPU time. The step of about 56 mV in the column is ten times the few millivolts that the
    plan expected. It is a fixed offset of every frame and of the log reference alike.
 
 Model dark level at ff_hot

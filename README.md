@@ -37,7 +37,7 @@ double-sampling amplifier of gain one reads the column for the column-parallel A
 | dac | xschem/dac.sch | res_high_po string from VSS to VDD with a row-column tap decoder, and a separate divider for VCM |
 | vref_buffer | xschem/vref_buffer.sch | unity-gain buffer from the DAC tap to VREF: nfet_01v8 pair with a pfet_01v8_lvt mirror, pfet_01v8_lvt common-source output with a res_high_po sink, Miller compensation, 2.9 pF of decoupling, about 6.5 uA |
 | column | spice/column.spice | the cells above, wired, with the estimated loads of the column line and VREF |
-| column_logic | logic/column_logic.sv | the 6-bit search, run in ngspice through d_cosim and Icarus |
+| column_logic | logic/column_logic.sv, logic/column_search.sv | the frame sequencer and the 6-bit search, run in ngspice through d_cosim and Icarus |
 
 The VREF taps run from 0.5 VDD to 0.833 VDD in 63 steps of VDD/189. The buffer follows every tap within 1 mV at
 every corner and crossing, and holds VREF within 0.6 mV from no light to 2 uA on the main pixel.
@@ -53,43 +53,45 @@ every corner and crossing, and holds VREF within 0.6 mV from no light to 2 uA on
 | rst_b, sel | digital in | main pixel reset (low resets) and select |
 | ref_rst_b, ref_sel | digital in | the same for the reference pixel |
 | az, smp | digital in | amplifier autozero and input connection |
-| code0 to code5 | digital in | DAC code from the search logic, code5 the MSB |
+| code0 to code5 | digital in | DAC code from the frame logic, code5 the MSB |
 | cmp_clk | digital in | comparator strobe, high evaluates |
 | cmp_out | digital out | latched decision, high when col is above vtarget |
 | out | analog out | VCM + (C1/C2)(reset level - signal level), rising with light; after each search it holds the log reference |
 
-## Search logic
+## Frame logic
+
+column_logic (logic/column_logic.sv) runs every frame from a 100 kHz clock, and column_search
+(logic/column_search.sv) holds the 6-bit search that it starts. Every frame bench takes the controls of the
+column from column_logic in ngspice through d_cosim and Icarus, and the calibration bench runs column_search
+alone so that it can start a search from code 63.
 
 | port | direction | description |
 |---|---|---|
 | clk | in | 100 kHz, both edges used |
 | reset | in | active high, asserted at once, released on a rising edge after two clocks |
-| start | in | a search starts at the first rising edge with start high while idle |
-| cmp_out | in | sampled on the rising edge that ends each bit |
-| code[5:0] | out | 32 after reset; changes only on rising edges |
+| cmp_out | in | comparator decision, sampled on the rising edge that ends each bit |
+| code[5:0] | out | DAC code, 32 after reset, changes only on rising edges |
 | cmp_clk | out | rises on the falling edge of each bit's third clock, falls on the next rising edge |
-| busy | out | high for exactly the 20 clocks of a search |
+| rst_b, sel | out | main pixel reset (low resets) and select |
+| ref_rst_b, ref_sel | out | the same for the reference pixel |
+| az, smp | out | amplifier autozero and input connection |
+| main_valid | out | high while out holds the main pixel's sample, during each blanking search |
+| reference_valid | out | high while out holds the log reference |
 
-A search holds the previous code for two clocks while the reference settles, then tries each bit for three clocks,
-MSB first. A bit is kept while cmp_out is low.
+After reset the sequencer runs the power-up search, the log reference frame and its hold, and then repeats the
+frame below. S is the rising edge that starts a search, and the frame is 151 clocks (1.51 ms).
 
-## Search logic
-
-| port | direction | description |
+| clocks from S | step | controls |
 |---|---|---|
-| clk | in | 100 kHz, both edges used |
-| reset | in | active high, asserted at once, released on a rising edge after two clocks |
-| start | in | a search starts at the first rising edge with start high while idle |
-| cmp_out | in | sampled on the rising edge that ends each bit |
-| code[5:0] | out | 32 after reset; changes only on rising edges |
-| cmp_clk | out | rises on the falling edge of each bit's third clock, falls on the next rising edge |
-| busy | out | high for exactly the 20 clocks of a search |
+| 0 to 20 | search | ref_sel and ref_rst_b high, main pixel in reset with sel low; the previous code is held for 2 clocks, then each bit takes 3 clocks and is strobed on the falling edge of its third clock; main_valid high from 0 to 19.5 after every search but the first |
+| 20 to 27 | log reference frame | ref_rst_b low, az and smp high; az falls at 21.5, ref_rst_b rises at 22, smp falls at 27 |
+| 27 to 48 | log reference hold | ref_sel and ref_rst_b fall at 28; reference_valid high from 28 to 47.5 |
+| 48 to 50 | reset | sel, az and smp high, rst_b low; az falls at 49.5 |
+| 50 to 150 | integration | rst_b rises at 50, smp falls at 150, exactly 100 clocks later |
+| 150 to 151 | sample | sel and rst_b stay high for one clock, then the next search starts |
 
-A search holds the previous code for two clocks while the reference settles, then tries each bit for three clocks,
-MSB first. A bit is kept while cmp_out is low.
-
-The frame controls (rst_b, sel, az, smp, ref_rst_b and ref_sel) still come from the benches' sources. The frame
-sequencer that will drive them from column_logic is not built yet.
+A pixel's select and reset never move on the edge where smp falls, because the column step would reach the
+held output. Each valid window closes half a clock before the edge that starts the next sample.
 
 ## Logic flow
 
@@ -97,7 +99,7 @@ column_logic is placed and routed by the kit's stock OpenROAD-flow-scripts on sk
 scripts/run_flow.sh with flow/config.mk in build/flow on two cores and prints the figures that
 scripts/flow_bench.py reads from the flow's metrics. The bench `flow` of signoff/column.toml runs the same in its
 own folder. Every file in logic/ except the testbench is synthesised. Yosys reads them with its slang frontend,
-because its own reader rejects a function that returns the step type.
+which reads the SystemVerilog enumeration of the steps.
 
 Timing is repaired and reported at two corners in one run: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
 -40 C). Both carry a 5% derate on cell and net delays, 0.95 early and 1.05 late. flow/column_logic.sdc is read

@@ -200,3 +200,52 @@ named here are printed by the benches of ``signoff/column.toml``; the results th
      - The inversion level of the first cut is kept (R18).
      - ``pixel_levels.clip_margin_mv`` (own row ``select_clip_margin``), ``pixel_levels.code_spare_low``
        and ``code_spare_high``
+
+Review of the frame sequencer
+-----------------------------
+
+The frame sequencer and a dead band in the search (a blanking result one code from the code in use kept the
+code in use) were read against the specification and the plan by a reviewer who had no part in them, with
+testbenches of the reviewer's own in Icarus and a synthesis in Yosys. Every control edge matched the plan's
+"Operation" table. The findings below were fixed before the benches were run at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - With the dead band, a search that lands 1 code low after power-up (ideal 26, result 25) and a warming
+       of about 5 K (ideal 27, result 26) keeps code 25, 2 codes from ideal, for as long as the conditions
+       hold. Slow drift gave -2 in 6 of every 10 frames.
+     - Blocks calibration_code
+     - The dead band is removed and every search result is applied. The code alternation that it was meant
+       to stop is recorded in doc/design_notes.rst.
+     - The logic bench checks every search against the model's ideal code, including steps of one and two
+       codes.
+   * - R29
+     - The dead band widens the search's error from 0 to -1 LSB into -2 to +1 LSB, which takes about 10 mV
+       from the reference accuracy budget and one tap from the select clip margin at ss_cold.
+     - Loses margin
+     - As R28.
+     - ``calibration.ref_error_mv`` (rows ``reference_accuracy``, ``reference_mismatch``)
+   * - R30
+     - main_valid fell on the edge where az and smp rise, and reference_valid on the edge where sel, az and
+       smp rise, so an ADC that converts until the window closes sees out move as it closes.
+     - Loses margin
+     - Each window closes on the falling edge half a clock before the next sample starts.
+     - The logic bench checks both windows at every half clock.
+   * - R31
+     - The step counter was 7 bits wide, so an integration of more than 127 clocks never ended.
+     - Cosmetic at 100 clocks
+     - The counter is sized from the longest step.
+     - Elaboration of column_logic
+   * - R32
+     - Yosys's own SystemVerilog reader rejected the functions that return a value with ``return``.
+     - Blocks a flow with the default reader
+     - The functions assign their names, and the flow reads the sources with the slang frontend.
+     - The ``flow`` bench

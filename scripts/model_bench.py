@@ -326,14 +326,19 @@ def sweep_figures(held, currents):
             'slope_10n_100n_mv': 1000 * (at(held, currents, 1e-7) - at(held, currents, 1e-8))}
 
 
-def bench(root, header, netlist, folder, vtarget, temperature):
+def bench(root, header, netlist, folder, vtarget, temperature, transistors=True):
     parameters = extract(root, header, netlist, folder, temperature)
     model = run_model(parameters, SWEEP, vtarget, folder)
-    transistor = held_outputs(simulate('transfer', root, header, netlist, folder), SWEEP_POINTS)
-    for index, (current, level, other) in enumerate(zip(SWEEP, model['held'], transistor)):
-        print('point %d %.0e A: model %.4f V, transistors %.4f V' % (index, current, level, other))
 
-    report = {'error_mv': worst_error_mv(model['held'], transistor)}
+    report = {}
+    if transistors:
+        transistor = held_outputs(simulate('transfer', root, header, netlist, folder), SWEEP_POINTS)
+        for index, (current, level, other) in enumerate(zip(SWEEP, model['held'], transistor)):
+            print('point %d %.0e A: model %.4f V, transistors %.4f V' % (index, current, level, other))
+        report['error_mv'] = worst_error_mv(model['held'], transistor)
+    else:
+        for index, (current, level) in enumerate(zip(SWEEP, model['held'])):
+            print('point %d %.0e A: model %.4f V' % (index, current, level))
     report.update(sweep_figures(model['held'], SWEEP))
     report['knee_pa'] = 1e12 * model['knee']
     report['log_reference_v'] = model['log_reference']
@@ -375,6 +380,7 @@ def main(argv):
     commands = parser.add_subparsers(dest='command', required=True)
     commands.add_parser('bench', help='fit at the corner that signoff gives, run the model and the transfer deck')
     commands.add_parser('fit', help='fit at the corner that signoff gives and write the parameters')
+    commands.add_parser('figures', help='fit at the corner that signoff gives and run the model alone')
     run = commands.add_parser('run', help='run the model from the parameters of a fit')
     run.add_argument('parameters', help='model_parameters.json written by a fit or a bench run')
     run.add_argument('--currents', default='sweep',
@@ -402,7 +408,7 @@ def main(argv):
             report = extract(ROOT, header, netlist, folder, temperature)
             write_parameters(report, folder)
         else:
-            report = bench(ROOT, header, netlist, folder, vtarget, temperature)
+            report = bench(ROOT, header, netlist, folder, vtarget, temperature, arguments.command == 'bench')
     report['cpu_s'] = cpu_seconds()
 
     bad = [name for name, value in report.items() if not math.isfinite(value)]

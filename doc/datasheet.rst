@@ -1,0 +1,185 @@
+Diglux pixel column
+===================
+
+Diglux is a wide-dynamic-range pixel column for SKY130 at 1.71 to 1.89 V and -40 to 85 C. It reads one
+linear-logarithmic pixel through a switched-capacitor double-sampling amplifier of gain one, and gives an
+unsaturated, monotonic output from 1 pA to 100 nA of photocurrent in a 1 ms integration, for a column-parallel
+single-slope ADC that follows.
+
+The pixel integrates its photocurrent on the floating diffusion (FD). A PMOS feedback transistor from VREF to
+FD, gated by the follower output, starts to conduct as the output falls, so strong light settles FD on a
+logarithmic level instead of saturating it. The position of that level depends on VREF and on the feedback
+transistor's threshold. A reference twin of the pixel, driven at 1 nA, is therefore held at the calibration
+target (0.45 V) on the column by a 6-bit successive-approximation search of VREF, at power-up and in the
+blanking of every frame. After each search the reference pixel is double-sampled itself, and out holds that
+level, the log reference, for the ADC. The ISP reads the main pixel's output against it.
+
+Block diagram
+-------------
+
+::
+
+                                              vtarget (0.45 V)
+                                                    |
+    pd ------ [pixel] ---+                          v
+    pd_ref -- [pixel] ---+--- col ---+------ [comparator] --- cmp_out ---> [column_logic] <--- clk, reset
+    (reference twin)     |           |              ^                        |   |   |
+         ^        [column_bias]      |              +------- cmp_clk --------+   |   +--> main_valid,
+         |            ^              +------ [cds_amp] ---> out (to the ADC)     |        reference_valid
+    [row_driver]    ibias                  ^      ^                              |
+         ^                          vcm [dac]    az, smp <-----------------------+
+         +--- rst_b, sel, ref_rst_b, ref_sel <-----------------------------------+
+    vref (both pixels) <-- [vref_buffer] <-- [dac] <-------- code[5:0] ----------+
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - pixel
+     - two 2.5 um pfet_01v8 reset devices to VREF, two 0.5 um by 4 um pfet_01v8 feedback fingers on FD,
+       an nfet_03v3_nvt follower (1 um by 0.9 um) and four 5 um nfet_01v8 select fingers in an isolated
+       p-well with the body on col; drawn and extracted
+   * - row_driver
+     - inverter pairs that buffer rst_b and sel of one pixel row
+   * - column_bias
+     - 1 uA bias input, 4 uA column load, legs for the OTA, the VREF buffer and the comparator
+   * - cds_amp
+     - C1 = C2 = 0.5 pF in cap_mim_m3_1 units placed common-centroid, autozero with the OTA offset stored on
+       C2, two-stage Miller OTA; drawn and extracted
+   * - comparator
+     - preamplifier and StrongARM latch with an SR latch
+   * - dac
+     - res_high_po string from VSS to VDD with a row-column tap decoder, and a separate divider for VCM
+   * - vref_buffer
+     - unity-gain buffer from the DAC tap to VREF, with 2.9 pF of decoupling
+   * - column_logic
+     - frame sequencer and 6-bit search, synthesised for sky130_fd_sc_hd
+
+Pins
+----
+
+.. list-table:: Pins of the column (spice/column.spice)
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - ibias
+     - input
+     - 1 uA from the chip's bias generator, sunk by column_bias
+   * - vtarget
+     - input
+     - calibration target, 0.45 V
+   * - pd, pd_ref
+     - analog
+     - FD of the pixel and of the reference, where the photodiode attaches
+   * - rst_b, sel
+     - digital in
+     - main pixel reset (low resets) and select, from column_logic
+   * - ref_rst_b, ref_sel
+     - digital in
+     - the same for the reference pixel
+   * - az, smp
+     - digital in
+     - amplifier autozero and input connection
+   * - code0 to code5
+     - digital in
+     - DAC code, code5 the MSB
+   * - cmp_clk
+     - digital in
+     - comparator strobe, high evaluates
+   * - cmp_out
+     - digital out
+     - latched decision, high when col is above vtarget
+   * - out
+     - analog out
+     - VCM + (C1/C2)(reset level - col), rising with light; the log reference after each search
+
+.. list-table:: Pins of column_logic (logic/column_logic.sv)
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 100 kHz, both edges used
+   * - reset
+     - in
+     - active high, asserted at once, released through a two-stage synchroniser
+   * - cmp_out
+     - in
+     - comparator decision, sampled on the rising edge that ends each bit
+   * - code[5:0]
+     - out
+     - DAC code, 32 after reset
+   * - cmp_clk, rst_b, sel, ref_rst_b, ref_sel, az, smp
+     - out
+     - to the pins of the column of the same names
+   * - main_valid
+     - out
+     - high while out holds the main pixel's sample
+   * - reference_valid
+     - out
+     - high while out holds the log reference
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corners run
+   * - Supply
+     - 1.71 to 1.89 V
+     - 1.8 V (tt), 1.71 V (ss_cold), 1.89 V (ff_hot)
+   * - Temperature
+     - -40 to 85 C
+     - 27 C (tt), -40 C (ss_cold), 85 C (ff_hot)
+   * - Bias current at ibias
+     - 1 uA
+     -
+   * - Calibration target at vtarget
+     - 0.45 V
+     - 0.40 to 0.50 V on the model
+   * - Clock at clk
+     - 100 kHz
+     -
+   * - Photocurrent
+     - 1 pA to 100 nA unsaturated, to 2 uA without a fall of the output
+     -
+   * - Photodiode capacitance
+     - 20 fF
+     -
+   * - Load on out
+     - 0.5 pF
+     -
+
+The corners pair ss transistors with high resistors and capacitors, and ff transistors with low ones. The
+crossings of the ranges (slow and cold with low passives, fast and hot at 1.71 V, fast and hot with high
+passives, slow and hot at 1.71 V) are recorded in doc/crossings.rst.
+
+VREF range
+----------
+
+The DAC's string runs from VSS to VDD, so its taps are a fixed share of VDD:
+
+.. math::
+
+   \mathrm{VREF} = \mathrm{VDD}\,\frac{94.5 + \mathrm{code}}{189}, \qquad \mathrm{code} = 0 \ldots 63
+
+VREF therefore spans 0.5 VDD to 0.833 VDD in 63 steps of VDD/189 (9.52 mV at 1.8 V). The VCM divider sits at
+about 0.28 VDD. The VREF buffer follows every tap within the figure of the row vref_tracking below.
+
+.. image:: vref_code.png
+   :alt: VREF against code at the three corners

@@ -3,7 +3,8 @@ set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
-: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export FLOW_HOME
 
 # a run starts from nothing, so that its reports and its time are its own
 mkdir -p "$work"

@@ -8,7 +8,8 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists layout layout_png logic column flow test pytest signoff clean
+.PHONY: all netlists layout layout_png logic column flow test pytest signoff clean \
+  records record_transfer record_temperature record_calibration datasheet
 
 all: netlists layout logic
 
@@ -47,6 +48,23 @@ column: all
 
 flow:
 	python3 scripts/flow_bench.py
+
+# records too long for CI, from the model fitted at each corner; a fit is shared within one run
+records: netlists layout
+	python3 scripts/records.py transfer temperature calibration
+
+record_transfer: netlists layout
+	python3 scripts/records.py transfer
+
+record_temperature: netlists layout
+	python3 scripts/records.py temperature
+
+record_calibration: netlists layout
+	python3 scripts/records.py calibration
+
+# plots from the results of signoff run signoff/column.toml and from the transfer record
+datasheet: layout_png
+	python3 scripts/datasheet_plots.py
 
 pytest:
 	python3 -m pytest -q tests

@@ -258,10 +258,6 @@ def current_text(amperes):
     return '%.3g pA' % (amperes / 1e-12)
 
 
-def lsb_text(code_error):
-    return '%+d LSB' % code_error if code_error else '0 LSB'
-
-
 def duration_text(seconds):
     minutes, seconds = divmod(int(round(seconds)), 60)
     return '%d min %d s' % (minutes, seconds) if minutes else '%d s' % seconds
@@ -561,15 +557,19 @@ class Calibration:
         if entries:
             code = worst(entries, lambda entry: entry['code_error'])
             error = worst(entries, lambda entry: entry['error'])
-            notes.append('The largest code error is %s (%s at %.2f V), and the largest reference error is %+.2f mV '
-                         '(%s at %.2f V).' % (lsb_text(code['code_error']), code['corner'], code['target'],
-                                              error['error'], error['corner'], error['target']))
+            if code['code_error']:
+                first = 'The largest code error is %+d LSB (%s at %.2f V)' % (code['code_error'], code['corner'],
+                                                                             code['target'])
+            else:
+                first = 'The searched code is the ideal code at every target and corner'
+            notes.append('%s, and the largest reference error is %+.2f mV (%s at %.2f V).'
+                         % (first, error['error'], error['corner'], error['target']))
         notes.append('The specification\'s bounds at its 0.45 V target, 1 LSB of code error and 30 mV of reference '
                      'error, are applied at every target, and a run beyond either is listed below as a fault.')
         text = document(self.title, [
-            'The power-up and blanking searches were recorded at targets from 0.40 to 0.50 V in steps of 0.01 V at '
-            'the locked corners, with the reference pixel at 1 nA and one 1 nA frame between the searches '
-            '(``--currents 1e-09 --vtarget V``). ' + MODEL_STATEMENT,
+            'The search was recorded at targets from 0.40 to 0.50 V in steps of 0.01 V at the locked corners, with '
+            'the reference pixel at 1 nA. Each run holds the power-up search, one 1 nA frame and the blanking '
+            'search after it (``--currents 1e-09 --vtarget V``). ' + MODEL_STATEMENT,
             run.statement(['calibration record'])], rst_table(header, rows), notes, faults)
         write_text(os.path.join(folder, 'record_calibration.rst'), text)
         return faults
@@ -597,7 +597,7 @@ class Run:
         self.cpu = None
 
     def statement(self, files):
-        return ('scripts/records.py wrote this %s in the run %s at commit %s (``make %s``, which runs ``python3 '
+        return ('scripts/records.py wrote this %s in the %s run at commit %s (``make %s``, which runs ``python3 '
                 'scripts/records.py %s``). The run took %s of wall time and %s of CPU time on %d cores.'
                 % (' and '.join(files), self.target, self.commit, self.target,
                    ' '.join(self.names), duration_text(self.wall), duration_text(self.cpu), self.jobs))

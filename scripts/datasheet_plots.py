@@ -24,7 +24,7 @@ ANALYSIS_TEMPERATURE = re.compile(r'Doing analysis at TEMP = (\S+)')
 SEARCH_GAP = 150e-6
 SEARCH_MARGIN = 40e-6
 
-TRANSISTORS = 'extracted pixel and cds_amp, the other cells from their schematics'
+TRANSISTORS = 'extracted pixel and cds_amp, other cells schematic'
 
 
 class DatasheetError(Exception):
@@ -204,8 +204,7 @@ def plot_transfer(results, output):
     axes.set_title('Transfer curve, transistors and model')
     axes.grid(True, which='both', alpha=0.3)
     axes.legend(fontsize=8, ncol=3, loc='upper left')
-    caption(figure, 'model bench of signoff/column.toml: transfer deck on the %s; model fitted at each corner'
-            % TRANSISTORS)
+    caption(figure, 'model bench: transfer deck on the %s, model fitted at each corner' % TRANSISTORS)
     save(figure, output)
 
 
@@ -227,8 +226,7 @@ def plot_log_region(record, output):
     axes.set_title('Logarithmic region, model')
     axes.grid(True, which='both', alpha=0.3)
     axes.legend(fontsize=8, ncol=2, loc='upper left')
-    caption(figure, 'transfer record (doc/record_transfer.rst): model fitted at each corner from the %s'
-            % TRANSISTORS)
+    caption(figure, 'transfer record, model fitted at each corner from the %s' % TRANSISTORS)
     save(figure, output)
 
 

@@ -254,3 +254,70 @@ def test_duration_text():
     assert records.duration_text(59.6) == '1 min 0 s'
     assert records.duration_text(312) == '5 min 12 s'
     assert records.duration_text(42) == '42 s'
+
+
+# records with failures
+
+class FakeRun:
+    def statement(self, files):
+        return 'made by a test'
+
+
+def dense_result():
+    held = [min(0.47 + 0.028 * current / 1e-12, 0.93 + 0.13 * math.log10(current / 1e-9)) for current in DENSE]
+    held = sorted(held)
+    return {'held': held, 'knee_pa': 9.4, 'log_reference_v': held[30], 'code': 27, 'ideal_code': 27}
+
+
+def transfer_outcomes(corners, failed):
+    outcomes = {}
+    for corner in records.LOCKED + records.CROSSINGS:
+        key = records.fit_key(corner, None, corners)
+        if corner == failed:
+            outcomes[key] = {'fit': 'fit: model_pixel: ngspice exited with 1', 'parameters': None, 'runs': {}}
+        else:
+            outcomes[key] = {'fit': None, 'parameters': synthetic_parameters(), 'runs': {'dense': dense_result()}}
+    return outcomes
+
+
+def test_transfer_record_writes_a_failed_corner(tmp_path):
+    corners = records.corner_table()
+    faults = records.Transfer().write(transfer_outcomes(corners, 'ss_cold'), corners, str(tmp_path), FakeRun())
+    assert faults == ['ss_cold failed: fit: model_pixel: ngspice exited with 1']
+    text = (tmp_path / 'record_transfer.rst').read_text()
+    assert 'ss_cold failed: fit: model_pixel' in text
+    assert [line for line in text.splitlines() if line.startswith('ss_cold ')][0].split()[1:] == ['failed'] * 8
+    rows = (tmp_path / 'record_transfer.csv').read_text().splitlines()
+    assert rows[1] == 'current_a,tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_low_vdd'
+    assert rows[2].split(',')[2] == 'failed' and rows[-1].split(',')[2] == 'failed'
+    assert len(rows) == 2 + len(DENSE) + 1
+
+
+def test_transfer_record_complete(tmp_path):
+    corners = records.corner_table()
+    assert records.Transfer().write(transfer_outcomes(corners, None), corners, str(tmp_path), FakeRun()) == []
+    assert 'Every run completed' in (tmp_path / 'record_transfer.rst').read_text()
+
+
+def test_calibration_record_fails_a_run_whose_ideal_code_disagrees(tmp_path):
+    corners = records.corner_table()
+    outcomes = {}
+    for corner in records.LOCKED:
+        runs = {}
+        for target in records.TARGETS:
+            ideal = records.ideal_code(synthetic_parameters(), target)
+            runs['target_%.2f' % target] = {'code': ideal, 'ideal_code': ideal, 'held': [0.93], 'knee_pa': 9.4,
+                                            'log_reference_v': 0.93}
+        outcomes[records.fit_key(corner, None, corners)] = {'fit': None, 'parameters': synthetic_parameters(),
+                                                            'runs': runs}
+    outcomes[('ff_hot', None)]['runs']['target_0.45']['ideal_code'] = 30
+    outcomes[('tt', None)]['runs']['target_0.40']['code'] = 17
+    faults = records.Calibration().write(outcomes, corners, str(tmp_path), FakeRun())
+    assert len(faults) == 3
+    assert faults[0] == 'tt at 0.40 V: the search gave code 17 against an ideal 20'
+
+    # three codes low puts the column 28.6 mV under code 20's -9.5 mV
+    assert faults[1] == 'tt at 0.40 V: the reference column lies -38.1 mV from the target'
+    assert faults[2].startswith('ff_hot at 0.45 V failed: the settled levels give ideal code 26, the model 30')
+    text = (tmp_path / 'record_calibration.rst').read_text()
+    assert 'The largest code error is -3 LSB (tt at 0.40 V)' in text

@@ -243,6 +243,53 @@ figures come from runs of `signoff sim signoff/column.toml model --corner NAME` 
 | | model.knee_pa, printed | | 9.42 | 11.41 | 7.53 |
 | | CPU time of the model bench (s) | | 83 | 102 | 86 |
 
+## Records
+
+Records too long for CI are made from the real-number model, fitted at each corner from the transistor netlists
+(the pixel and cds_amp extracted, the other cells from their schematics). scripts/records.py fits the model once
+at each corner and temperature with the bench `model_fit` of benches/records.toml, which adds that bench to the
+crossings' configuration, and reuses the fit for every model run there within one make run. It keeps two fits or
+model runs going at once, writes its record into doc/ with the command and commit that made it, and lists every
+run that failed and every figure that left its window. The target then exits non-zero. The times below come from
+one run of each target at commit 365e496 on a shared 8-core machine, with 2 cores in use.
+
+| target | writes | wall time | CPU time |
+|---|---|---|---|
+| `make record_transfer` | doc/record_transfer.rst and doc/record_transfer.csv: the held output at ten points a decade from 1 pA to 2 uA at tt, ss_cold, ff_hot and the four crossings, with each corner's knee, slopes, smallest step and output at 2 uA | 4 min 16 s | 7 min 33 s |
+| `make record_temperature` | doc/record_temperature.rst: the knee, the log reference and the searched code at tt and 1.8 V at -40, -10, 27, 55 and 85 C | 2 min 21 s | 4 min 5 s |
+| `make record_calibration` | doc/record_calibration.rst: the searched and ideal codes and the reference column's error at targets from 0.40 to 0.50 V at tt, ss_cold and ff_hot | 1 min 42 s | 2 min 43 s |
+| `make records` | all three from one set of fits (11 fits in all) | 5 min 12 s | 10 min 1 s |
+
+No run failed and no figure left its window. Over the seven corners the model's knee lies between 4.6 pA
+(ss_hot_low_vdd) and 11.4 pA (ss_cold), and from -40 to 85 C at tt it falls from 12.4 to 6.2 pA while the
+searched code falls from 41 to 16. Every search lands on its ideal code, and the reference column stays within
+9.5 mV under its target from 0.40 to 0.50 V.
+
+## Datasheet plots
+
+`make datasheet` draws these plots into doc/ with scripts/datasheet_plots.py, after the layout pictures
+(`make layout_png`). It reads the results that `signoff run signoff/column.toml` leaves in build/signoff/column
+(the model bench's points, the column bench's code sweep and its raw file at tt, and the noise bench at 85 C)
+and doc/record_transfer.csv, and stops with a message when any of them is missing or garbled. No whole signoff
+run of the present benches was at hand, so the committed plots were drawn from runs of `signoff sim
+signoff/column.toml column noise` and `signoff sim benches/records.toml model` at tt, ss_cold and ff_hot, placed
+where a signoff run leaves them. Their circuits, benches and model are those of commit 9f493eb. The model bench
+ran under benches/records.toml, which triples every time-out, because it now takes 11 to 12 min of CPU time, about
+8 of them in its transfer deck since the frame sequencer drives it. Under signoff/column.toml it ran past its
+10 min at every corner, so model_agreement was not measured there. In the runs under benches/records.toml the
+model lay within 2.5, 1.8 and 6.6 mV of the transistors at tt, ss_cold and ff_hot. The transistor figures come
+from the extracted pixel and cds_amp, with the other cells from their schematics.
+
+![transfer curve, transistors and model](doc/transfer_model_transistors.png)
+
+![logarithmic region, model](doc/log_region.png)
+
+![calibration search at tt](doc/calibration_search.png)
+
+![VREF against code](doc/vref_against_code.png)
+
+![noise contributions at 85 C](doc/noise_contributions.png)
+
 ## Tools and commands
 
 The project needs ngspice 45 with d_cosim and Icarus support, xschem and Magic with the SKY130 PDK under
@@ -262,6 +309,8 @@ python3 -m pip install pytest matplotlib klayout
 | `make layout` | runs each Magic script in layout/ and writes the cell's GDS into build/ |
 | `make layout_png` | draws the pictures of the layouts into doc/ |
 | `make flow` | runs column_logic through the OpenROAD flow in build/flow and prints its slack and route figures |
+| `make records` | writes the transfer, temperature and calibration records into doc/ from the model (`make record_transfer`, `record_temperature` and `record_calibration` write one each) |
+| `make datasheet` | draws the datasheet plots into doc/ from a signoff run of signoff/column.toml and the transfer record |
 | `signoff sim benches/crossings.toml BENCH --corner NAME` | runs one bench at one crossing |
 
 `bash .ci/run` installs what the two commands need and runs `make column` and `make test`.

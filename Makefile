@@ -62,9 +62,10 @@ record_temperature: netlists layout
 record_calibration: netlists layout
 	python3 scripts/records.py calibration
 
-# plots from the results of signoff run signoff/column.toml and from the transfer record
+# plots and the results table from the results of signoff run signoff/column.toml and the transfer record
 datasheet: layout_png
 	python3 scripts/datasheet_plots.py
+	python3 scripts/datasheet_table.py build/signoff/column/spec/values.csv doc/datasheet_results.rst
 
 pytest:
 	python3 -m pytest -q tests

@@ -181,5 +181,46 @@ The DAC's string runs from VSS to VDD, so its taps are a fixed share of VDD:
 VREF therefore spans 0.5 VDD to 0.833 VDD in 63 steps of VDD/189 (9.52 mV at 1.8 V). The VCM divider sits at
 about 0.28 VDD. The VREF buffer follows every tap within the figure of the row vref_tracking below.
 
-.. image:: vref_code.png
+.. image:: vref_against_code.png
    :alt: VREF against code at the three corners
+
+Frame and blanking timing
+-------------------------
+
+column_logic runs every frame from the 100 kHz clock. After reset it runs the power-up search, the log
+reference frame and its hold, and then repeats the frame below. S is the rising edge that starts a search, and
+the frame is 151 clocks, 1.51 ms. Every edge is on a clock edge, and the logic bench checks each of them at
+every half clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Clocks from S
+     - Step
+     - Controls
+   * - 0 to 20
+     - search
+     - ref_sel and ref_rst_b high at 1 nA, the main pixel in reset with sel low. The previous code is held for
+       2 clocks, then each bit takes 3 clocks, MSB first, and is strobed on the falling edge of its third
+       clock. A bit is kept while cmp_out is low. main_valid is high from 0 to 19.5 after every search but the
+       first.
+   * - 20 to 27
+     - log reference frame
+     - ref_rst_b low, az and smp high. az falls at 21.5, ref_rst_b rises at 22, smp falls at 27.
+   * - 27 to 48
+     - log reference hold
+     - ref_sel and ref_rst_b fall at 28. reference_valid is high from 28 to 47.5.
+   * - 48 to 50
+     - reset
+     - sel, az and smp high, rst_b low. az falls at 49.5, so the reset level is taken with FD clamped.
+   * - 50 to 150
+     - integration
+     - rst_b rises at 50 and smp falls at 150, exactly 100 clocks (1 ms) later.
+   * - 150 to 151
+     - sample
+     - sel and rst_b stay high for one clock, then the next search starts.
+
+A pixel's select and reset never move on the edge where smp falls, because the column's step would reach the
+held output through C1's switch. The ADC converts out while main_valid or reference_valid is high. Each window
+lasts 19.5 clocks and closes half a clock before the edge that starts the next sample.

@@ -12,6 +12,10 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d rst_b_d sel_d re
 + rst_b_source sel_source ref_rst_b_source ref_sel_source az_source smp_source main_valid reference_valid] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=5n t_fall=5n
 
+* the KLU solver takes 10 to 30% less CPU time on these clocked transients
+* (a .noise deck must never select it, because it breaks .noise)
+.option klu
+
 * logic outputs reach the cells' input inverters through 1 kohm
 rcode5 code5_drive code5 1k
 rcode4 code4_drive code4 1k

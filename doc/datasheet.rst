@@ -224,3 +224,85 @@ every half clock.
 A pixel's select and reset never move on the edge where smp falls, because the column's step would reach the
 held output through C1's switch. The ADC converts out while main_valid or reference_valid is high. Each window
 lasts 19.5 clocks and closes half a clock before the edge that starts the next sample.
+
+Transfer
+--------
+
+Below the knee the pixel integrates linearly on FD (about 27 fF with the 20 fF photodiode), and the output
+rises by about 30 mV per pA at tt. Above the knee FD settles on the feedback transistor's logarithmic level,
+and the output rises by 110 to 135 mV per decade between 1 and 10 nA and by 120 to 165 mV per decade between 10
+and 100 nA over the corners. The feedback transistor works near threshold, so its slope is steeper than the 65
+to 100 mV per decade that the specification describes; a device in weak inversion would spread its level over
+the corners by more than the window between the DAC's lowest tap at ff_hot and the select clip at ss_cold (see
+doc/design_review.rst, R18 and R27). Above about 500 nA the column sits on the load's floor and the output
+saturates without falling.
+
+.. image:: transfer_model_transistors.png
+   :alt: transfer curve from the transistors and the model at three corners
+
+The transistor points come from the transfer bench and the model points from the model bench, both in the run
+named under Results, with the pixel and cds_amp extracted and the other cells from their schematics. The model
+is described in doc/column_model.rst, and its records over ten points a decade to 2 uA, over temperature and
+over the calibration target are in doc/record_transfer.rst, doc/record_temperature.rst and
+doc/record_calibration.rst.
+
+.. image:: log_region.png
+   :alt: logarithmic region from the model with the log reference of each corner
+
+Log reference
+-------------
+
+After each search the reference pixel, still at 1 nA, is reset with the amplifier's autozero, integrates for 5
+clocks until FD has settled on its logarithmic level, and is sampled. out holds that level, the log reference,
+while reference_valid is high. The main pixel at 1 nA then reads the same output except for the mismatch of the
+two pixels, so the ISP can place each pixel's output on the chip's present logarithmic curve. The log reference
+follows temperature (from 1.009 V at -40 C to 0.869 V at 85 C at tt on the model, doc/record_temperature.rst),
+which is the shift that it is there to report.
+
+Calibration
+-----------
+
+The search sets the code for which the reference pixel's column at 1 nA lies just below vtarget, so the
+reference column ends between one step (about 8 mV on the column) below the target and the comparator's offset
+above it. The calibration bench starts the search from code 63 with the column at the main pixel's reset level,
+the slowest case for the reference's first trial.
+
+.. image:: calibration_search.png
+   :alt: VREF and the code during the power-up search and the first blanking search at tt
+
+VREF buffer
+-----------
+
+Every pixel's photocurrent flows out of VREF, through the reset switch while the pixel is held in reset and
+through the feedback transistor in the logarithmic region. The buffer held VREF within the vref_droop figures
+below from no light to 2 uA on one pixel, which is the main pixel at the top of its range. Scaled from the worst
+of those figures, a 2 mV budget allows the total photocurrent given under Results to flow from one VREF. The
+buffer's loop was judged stable with one pixel at 2 uA only (vref_stability), so a VREF shared by more pixels
+than that must be judged again with their load.
+
+Noise
+-----
+
+The dark output noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The reset of FD, the sampling of the column on C1 when autozero opens, the column's
+noise frozen on C1 at the signal sample, and VCM, which reaches out with a gain of two, are taken one by one
+and summed as root sum of squares at 85 C.
+
+.. image:: noise_contributions.png
+   :alt: noise contributions at 85 C at three corners
+
+Layout
+------
+
+The pixel and cds_amp are drawn by Magic Tcl scripts from the kit's device generators (layout/pixel.tcl,
+layout/cds_amp.tcl). The pixel holds its reset and feedback devices in one n-well at VREF, the native follower in
+the substrate, and the select in an isolated p-well tied to col inside a deep n-well. In cds_amp, C1 and C2 are
+eight 7.75 um cap_mim_m3_1 units placed ABBA over BAAB inside a ring of dummy units, with the switches and the
+OTA below. Both pass DRC and LVS in their own configurations (signoff/pixel.toml, signoff/cds_amp.toml), and
+every column bench simulates their extracted netlists.
+
+.. image:: pixel_layout.png
+   :alt: pixel layout
+
+.. image:: cds_amp_layout.png
+   :alt: cds_amp layout

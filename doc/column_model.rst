@@ -121,30 +121,31 @@ follower_residual_mv         largest residual of the column's line fit
 cpu_s                        CPU time of the bench and everything it ran
 ===========================  ===============================================================================
 
-These figures come from ``signoff sim signoff/column.toml model --corner NAME`` on the extracted pixel and
-cds_amp, with the other cells from their schematics.
+These figures come from the ``.ci/run`` on a clean clone of commit 3dc1b26 (``signoff run
+signoff/column.toml``), on the extracted pixel and cds_amp with the other cells from their schematics.
 
-========================  ======  =======  ======
-figure                    tt      ss_cold  ff_hot
-========================  ======  =======  ======
-error_mv                  6.59    5.68     5.81
-sensitivity_mv_per_pa     29.57   30.18    17.46
-slope_1n_10n_mv           129.9   109.5    134.8
-slope_10n_100n_mv         146.1   120.0    161.8
-knee_pa                   9.42    11.41    7.53
-log_reference_v           0.9269  0.9585   0.9234
-log_reference_error_mv    -1.48   -1.41    -1.47
-code (ideal)              27 (27) 50 (50)  9 (9)
-c_fd_ff                   27.32   27.32    27.12
-well_leakage_fa           1.4     0        656
-follower_residual_mv      2.1     7.1      2.5
-cpu_s                     83      102      86
-========================  ======  =======  ======
+========================  ========  ========  ========
+figure                    tt        ss_cold   ff_hot
+========================  ========  ========  ========
+error_mv                  2.50      1.70      6.60
+sensitivity_mv_per_pa     29.58     30.19     17.46
+slope_1n_10n_mv           129.9     109.5     134.8
+slope_10n_100n_mv         146.1     120.0     161.8
+knee_pa                   9.41      11.40     7.53
+log_reference_v           0.9273    0.9587    0.9233
+log_reference_error_mv    -1.48     -1.41     -1.47
+code (ideal)              27 (27)   50 (50)   9 (9)
+c_fd_ff                   27.31     27.30     27.11
+well_leakage_fa           1.4       0         656
+follower_residual_mv      2.1       7.1       2.5
+cpu_s                     498       498       510
+========================  ========  ========  ========
 
-At tt the largest errors are at 1 to 5 pA, where the transfer deck's release step is 7 mV above the converged
-one (doc/design_notes.rst). At ss_cold the reset level lies in the bend below the select's clip, which the
-line fit averages, and the logarithmic points drift 1 mV a decade away from the transistors. At ff_hot the
-logarithmic points lie 4.3 mV under the transistors at every photocurrent.
+Most of the CPU time is the transfer deck. The bench ``model_alone`` runs the same fit and model without it
+(50 s at tt), and the project's row model_sensitivity and its planted fault read that bench. At ss_cold the
+reset level lies in the bend below the select's clip, which the line fit averages, and the logarithmic points
+drift 1 mV a decade away from the transistors. At ff_hot the logarithmic points lie about 5 mV under the
+transistors at every photocurrent.
 
 Command-line use
 ----------------

@@ -275,10 +275,11 @@ VREF buffer
 
 Every pixel's photocurrent flows out of VREF, through the reset switch while the pixel is held in reset and
 through the feedback transistor in the logarithmic region. The buffer held VREF within the vref_droop figures
-below from no light to 2 uA on one pixel, which is the main pixel at the top of its range. Scaled from the worst
-of those figures, a 2 mV budget allows the total photocurrent given under Results to flow from one VREF. The
-buffer's loop was judged stable with one pixel at 2 uA only (vref_stability), so a VREF shared by more pixels
-than that must be judged again with their load.
+under Results from no light to 2 uA on one pixel, the main pixel at the top of its range. The worst of them,
+0.40 mV at 2 uA at ff_hot, scales to 10 uA of total photocurrent for a 2 mV budget, so one buffer is rated for
+5 pixels at 2 uA or 100 pixels at 100 nA. The buffer's loop was judged stable with one pixel at 2 uA only (row
+vref_stability), so a VREF shared by more pixels must be judged again with their load. The buffer draws about
+6.8 uA.
 
 Noise
 -----
@@ -306,3 +307,174 @@ every column bench simulates their extracted netlists.
 
 .. image:: cds_amp_layout.png
    :alt: cds_amp layout
+
+Model
+-----
+
+model/column_model.sv is a real-number SystemVerilog model of the column that column_logic drives as it drives
+the transistors. Its parameters are fitted from block simulations at the corner under study by the bench
+``model``, which then compares the model's transfer curve with the transistors' at the same corner
+(row model_agreement). The records too long for CI run on it. doc/column_model.rst gives its equations, ports
+and use.
+
+Results
+-------
+
+Every figure of this section comes from the ``.ci/run`` made on a clean clone of commit 3dc1b26 with an empty
+HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
+every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors
+and capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and
+supply corner, and the mismatch rows over 30 samples at tt. The margin is the distance from the figure to its
+limit, positive inside it. The table is written by ``make datasheet`` (scripts/datasheet_table.py) from that
+run's values.
+
+.. include:: datasheet_results.rst
+
+Figures that no row gates
+-------------------------
+
+The same run printed these figures. Those of the transistors come from the extracted pixel and cds_amp with the
+other cells from their schematics, and those of the model from the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - slope from 1 to 10 nA (transistors, mV per decade)
+     - 130.1
+     - 110.2
+     - 134.9
+   * - slope from 10 to 100 nA (transistors, mV per decade)
+     - 146.2
+     - 120.7
+     - 161.9
+   * - sensitivity from 1 to 5 pA (transistors, mV/pA)
+     - 30.1
+     - 29.4
+     - 17.9
+   * - knee over 1 ms (model, pA)
+     - 9.4
+     - 11.4
+     - 7.5
+   * - log reference at the end of its hold (transistors, V)
+     - 0.928
+     - 0.958
+     - 0.928
+   * - change of the held log reference over its hold (mV)
+     - 0.86
+     - 0.75
+     - 5.04
+   * - held output during the blanking search, largest change at its six strobes (mV)
+     - 0.81
+     - 0.91
+     - 1.39
+   * - searched code, power-up and blanking (ideal code)
+     - 27, 27 (27)
+     - 50, 50 (50)
+     - 9, 9 (9)
+   * - supply power (uW)
+     - 66.6
+     - 60.6
+     - 75.4
+   * - FD capacitance with the 20 fF photodiode (fF)
+     - 27.3
+     - 27.3
+     - 27.1
+
+The stretch row log_slope (65 to 100 mV per decade from 1 to 10 nA) is missed at every corner, for the reason
+given under Transfer. The sensitivity at ff_hot is low because the knee lies at 7.5 pA there, and the
+specification holds sensitivity at tt only. The dark output lies 56.3 mV under VCM on average over the 30 dark
+samples: FD steps up by about 56 mV when the reset is released, after the reset level has been sampled. The
+step is common to every frame and to the log reference. Over the 30 mismatch samples of the calibration bench
+the searched code lay up to 2 codes from the ideal code of the same sample, which is taken with an ideal
+comparator, while the reference column stayed within 24.5 mV of the target (row reference_mismatch). The log
+reference's change over its hold at ff_hot is leakage on the amplifier's summing node at 85 C, and most of the
+blanking deviation is col's swing during the search, coupled through about 1 fF of extracted wiring to the input
+side of C1.
+
+.. list-table:: CPU time of each bench in that run (s); mismatch benches give the mean of their 30 samples
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - samples
+   * - column
+     - 86
+     - 113
+     - 89
+     -
+   * - transfer
+     - 441
+     - 408
+     - 414
+     -
+   * - model (fits, model run and transfer deck)
+     - 498
+     - 498
+     - 510
+     -
+   * - model_alone
+     - 50
+     -
+     -
+     -
+   * - calibration
+     - 64
+     - 91
+     - 54
+     - 70
+   * - dark
+     -
+     -
+     -
+     - 29
+   * - fpn
+     -
+     -
+     -
+     - 31
+   * - log_reference
+     - 32
+     - 30
+     - 30
+     - 33
+   * - vref_load
+     - 215
+     - 221
+     - 215
+     -
+   * - pixel_loop
+     - 66
+     - 102
+     - 69
+     -
+   * - noise (at 85 C)
+     - 4
+     - 5
+     - 4
+     -
+   * - vref_loop
+     - 5
+     - 5
+     - 4
+     -
+   * - ota_loop, pixel_levels
+     - 3
+     - 3
+     - 2
+     -
+   * - flow (on two cores)
+     - 144
+     -
+     -
+     -
+
+The whole ``.ci/run`` took 23 min 24 s on 8 cores. The logic bench, which has no corners, took about 30 s in
+Icarus.

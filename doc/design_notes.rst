@@ -271,3 +271,14 @@ Calibration code alternating between neighbours
    can hold the code 2 codes from ideal when a search itself lands 1 code low, so it was taken out again.
    With the charge tolerance corrected (see the release step above) the same bench keeps code 27 in every
    frame, and the search applies every result.
+
+Whole CI run over 30 minutes
+   With every frame bench driven by the sequencer, the clock runs through each 1 ms integration, and each
+   transfer frame carries its blanking search and log reference frame. The first clean-clone run of
+   .ci/run took 30 min 12 s on 8 cores, with 212 CPU-minutes in all, most of it in the column's
+   configuration (calibration 45, model 34, transfer 31, log_reference 25, fpn 22, dark 21 CPU-minutes).
+   The clocked transients now select KLU, which took 12% less CPU time on the column bench and 30% less on
+   the calibration search with the same figures. Two earlier changes had already cut the time: the frame
+   clock's edges are 500 ns (16% less CPU time a frame than 5 ns edges, same figures), and the planted
+   follower fault is judged by a bench that fits and runs the model without the transfer deck (55 s against
+   700 s at tt). The next clean-clone run, on commit 3dc1b26, took 23 min 24 s with the same figures.

@@ -113,17 +113,17 @@ and timing is repaired only then, with a hold margin of 0.1 ns.
 | reset | at most 5 us to the synchroniser, with no removal check |
 | every output | settled 2.5 us ahead of the next rising edge |
 
-The outputs launched on the falling edge (cmp_clk, az) therefore have 2.5 us and set the worst setup slack. The
-figures below come from one run of `signoff sim signoff/column.toml flow --corner tt`.
+The outputs launched on the falling edge (cmp_clk, az, main_valid, reference_valid) therefore have 2.5 us and
+set the worst setup slack. The figures below come from the flow bench of the run named under Results.
 
 | figure | value |
 |---|---|
-| setup slack, slow corner | 2498.55 ns |
-| hold slack, fast corner (removal check of the synchronised reset) | 0.093 ns |
+| setup slack, worse corner | 2498.53 ns |
+| hold slack, worse corner (removal check of the synchronised reset) | 0.169 ns |
 | detailed-route and antenna violations | 0 |
-| cells, fill excluded | 344, of which 99 are tap cells |
-| die | 94.4 um x 94.4 um, 8916 um2 |
-| wall time | 154 s on 2 cores |
+| cells, fill excluded | 337, of which 99 are tap cells |
+| die | 94.2 um x 94.2 um, 8876 um2 |
+| CPU time of the bench | 144 s, with the flow on 2 cores |
 
 ## Layout
 
@@ -151,99 +151,82 @@ column's configuration simulates both extracted netlists in every bench. The pic
 
 ## Results
 
-Every figure below comes from the `.ci/run` that was made on a clean clone of commit 03b8c07 with an empty
+Every figure below comes from the `.ci/run` that was made on a clean clone of commit 3dc1b26 with an empty
 HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
 every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and
 capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply
-corner, and the mismatch rows over 30 samples at tt. The column's run ended SIGNOFF OPEN, with only the rows of
-`signoff/pending` open, and the pixel's and the amplifier's runs ended SIGNOFF PASS. The whole `.ci/run` took
-7 min 56 s on 8 cores.
+corner, and the mismatch rows over 30 samples at tt. Each of the three configurations ended SIGNOFF PASS, and the
+whole `.ci/run` took 23 min 24 s on 8 cores. The datasheet (doc/datasheet.rst) lists every row at each corner
+with its limit and margin, from the same run.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typical, function | column.span_mv | at least 300 mV | 736.8 | 733.7 | 688.2 |
-| monotonic | transfer.min_step_mv | at least 5 mV | 28.1 | 28.0 | 14.8 |
+| function_typical, function | column.span_mv | at least 300 mV | 729.7 | 734.4 | 686.5 |
+| monotonic | transfer.min_step_mv | at least 5 mV | 28.2 | 27.8 | 15.0 |
 | sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 30.1 | | |
 | reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.36 | 1.76 | 6.16 |
 | calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.79 | | |
+| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.41 | | |
 | dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 624 | 614 | 634 |
-| power | column.power_uw | at most 120 uW at tt | 67.5 | 61.4 | 76.3 |
+| power | column.power_uw | at most 120 uW at tt | 66.6 | | |
 | fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 10.1 | | |
 | amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 84.6 | 89.2 | 83.2 |
 | pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 56.0 | 53.8 | 58.3 |
-| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 129, 0 | | |
-| search_powerup | column.powerup_code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| search_blanking | column.blanking_code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| model_agreement | model.error_mv | at most 20 mV | 2.50 | 1.70 | 6.60 |
+| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 22122, 0 | | |
+| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | at least 0 ns | 2498.5, 0.169 | | |
+| flow_route | flow.route_violations | 0 | 0 | | |
+| search_powerup, search_blanking | column code less the ideal code | at most 1 LSB | 0, 0 | 0, 0 | 0, 0 |
 | select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330.1 | 97.2 | 525.1 |
-| vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.24 | 0.20 | 0.39 |
-| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.37 | -1.15 | -1.44 |
+| vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.25 | 0.20 | 0.40 |
+| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.43 | -1.28 | -1.43 |
 | reset_drop | vref_load.reset_drop_mv | at most 10 mV | 3.21 | 3.10 | 3.12 |
 | bright_search | vref_load.bright_search_error_lsb | at most 1 LSB | 0 | 0 | 0 |
 | vref_stability | vref_loop.phase_margin_deg | at least 60 deg | 83.2 | 87.7 | 80.9 |
 | vref_tracking | calibration.vref_tracking_mv | at most 10 mV | 0.25 | 0.25 | 0.43 |
 | reference_mismatch | calibration.ref_error_mv, each of 30 samples | at most 30 mV | 24.5 at worst | | |
-| log_reference | log_reference.error_mv | at most 10 mV | 0.85 | 0.75 | 0.70 |
+| log_reference | log_reference.error_mv | at most 10 mV | 1.47 | 1.38 | 1.49 |
 | log_reference_mismatch (stretch) | log_reference.error_signed_mv, sigma of 30 samples | at most 17 mV | 14.5 | | |
-| log_slope (stretch) | transfer.slope_1n_10n_mv | 65 to 100 mV | 129.5 | 108.6 | 134.8 |
+| log_slope (stretch) | transfer.slope_1n_10n_mv | 65 to 100 mV | 130.1 | 110.2 | 134.9 |
+| model_sensitivity | model_alone.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 29.6 | | |
 
-The power rows at ss_cold and ff_hot are printed for reference; the specification holds power at tt only. The
-stretch row log_slope is not met: the feedback transistor stays near threshold, because a device in weak
+The stretch row log_slope is not met: the feedback transistor stays near threshold, because a device in weak
 inversion spreads its 1 nA source-gate voltage over the corners by more than the window between the lowest DAC
-tap at ff_hot and the select clip at ss_cold (see doc/design_review.rst, R18 and R27). It gates nothing.
-
-The same run printed these figures that no row gates.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| searched code, power-up and blanking (ideal code from a sweep of all 64) | 27, 27 (27) | 50, 50 (50) | 9, 9 (9) |
-| transfer.slope_10n_100n_mv | 145.6 | 118.7 | 161.7 |
-| column.blanking_deviation_mv, held output at the six strobes of the blanking search | 1.08 | 1.12 | 1.95 |
-| log_reference.hold_droop_mv, change of the held log reference over its 20 clocks | 0.86 | 0.75 | 4.84 |
-| pixel_levels.c_fd_ff, FD capacitance with the 20 fF photodiode | 27.3 | 27.3 | 27.1 |
-| pixel_levels.code_spare_low, codes below the ideal search | 27.0 | 50.2 | 9.6 |
-| pixel_levels.junction_leakage_pa, bench junction at 85 C and 1.5 V | 0.0015 | 0.0015 | 0.0015 |
-| CPU time of the column bench (s) | 47 | 68 | 48 |
-| CPU time of the transfer bench (s) | 47 | 53 | 47 |
-| CPU time of the vref_load bench (s) | 34 | 35 | 32 |
-
-Most of the blanking deviation is the column's swing during the search coupling through about 1 fF of extracted
-wiring between col and the input side of C1. The log reference's droop at ff_hot is leakage on the summing node
-at 85 C. The whole-column run at tt below shows the power-up search, the 1 pA frame, the blanking search and the
-100 nA frame (`make column`).
+tap at ff_hot and the select clip at ss_cold (see doc/design_review.rst, R18 and R27). It gates nothing. The
+figures that no row gates (slopes, knee, log reference and its hold, blanking deviation, power at the other
+corners, the CPU time of each bench) are in the datasheet. The whole-column run at tt below shows the power-up
+search, the log reference frame and its hold, the 1 pA frame, the blanking search and the 100 nA frame (`make
+column`).
 
 ![whole column at tt](doc/column_transient.png)
 
-The crossings of the specification's ranges (slow and cold with low passives, fast and hot at 1.71 V, fast and
-hot with high passives, slow and hot at 1.71 V) were run once outside CI with each block's shortest bench, and
-are recorded in doc/crossings.rst. The design's failures and their fixes are in doc/design_notes.rst, and the
-review's findings with the runs that cover them in doc/design_review.rst.
+The crossings of the specification's ranges were run once outside CI with each block's shortest bench
+(doc/crossings.rst), and the model's transfer record covers them too (doc/record_transfer.rst). The design's
+failures and their fixes are in doc/design_notes.rst, and the review's findings with the runs that cover them in
+doc/design_review.rst.
 
-Three planted faults, each a patch in tests/faults/ that signoff applies to a copy: the select drawn without its
-deep n-well (caught by select_clip_margin in the column's configuration), one C1 unit wired to C2's plate
-(caught by LVS in the amplifier's configuration), and the follower drawn 11 um wide in the schematic and the
-layout (caught by model_sensitivity). The first two were caught in the run above. The third was written after
-it, and a run of the model bench at tt on a patched copy gave a C_FD of 33.8 fF and 24.7 mV/pA.
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, were caught in that run: the
+select drawn without its deep n-well (select_clip_margin), one C1 unit wired to C2's plate (LVS of cds_amp), the
+follower drawn 11 um wide in the schematic and the layout (model_sensitivity, on the model's C_FD), and az held
+one clock too long, so that the autozero opens after the reset is released (logic_bench).
 
-The flow rows have no bench yet, the column benches still take their frame controls from their own sources, and
-the flow and the logic fault are not built. They are listed in `signoff/pending`. The logic bench checks the search around a behavioural comparator, not the real-number
-model. signoff runs only the benches that a row reads, so the block benches `cds_amp_step` (in the column's
-configuration), `comparator_decision` (except inside the model bench), `dac_codes`, `logic_cosim` and
-`vref_tracking` are not run there. Their figures at the crossings are in doc/crossings.rst.
+`signoff/pending` is empty. signoff runs only the benches that a row reads, so the block benches `cds_amp_step`
+(in the column's configuration), `comparator_decision` (except inside the model bench), `dac_codes`,
+`logic_cosim` and `vref_tracking` did not run in CI.
 
 ## Real-number model
 
 model/column_model.sv models the column in real-number SystemVerilog for Icarus, driven by column_logic. The
 command bench `model` fits its parameters from block runs at each corner, runs the model through the transfer
-sweep and compares it with the transistor transfer curve at the same corner (doc/column_model.rst). These
-figures come from runs of `signoff sim signoff/column.toml model --corner NAME` made after the run above.
+sweep and compares it with the transistor transfer curve at the same corner, and the bench `model_alone` runs the
+same fit and model without the transfer deck (doc/column_model.rst). These figures come from the run above.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| model_agreement | model.error_mv | at most 20 mV | 6.59 | 5.68 | 5.81 |
-| model_sensitivity | model.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 29.57 | | |
-| | model.knee_pa, printed | | 9.42 | 11.41 | 7.53 |
-| | CPU time of the model bench (s) | | 83 | 102 | 86 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.error_mv (row model_agreement, at most 20 mV) | 2.50 | 1.70 | 6.60 |
+| model_alone.sensitivity_mv_per_pa (row model_sensitivity, at least 25 mV/pA at tt) | 29.6 | | |
+| model.knee_pa | 9.41 | 11.40 | 7.53 |
+| CPU time of the model bench (s) | 498 | 498 | 510 |
 
 ## Records
 
@@ -270,17 +253,12 @@ searched code falls from 41 to 16. Every search lands on its ideal code, and the
 ## Datasheet plots
 
 `make datasheet` draws these plots into doc/ with scripts/datasheet_plots.py, after the layout pictures
-(`make layout_png`). It reads the results that `signoff run signoff/column.toml` leaves in build/signoff/column
-(the model bench's points, the column bench's code sweep and its raw file at tt, and the noise bench at 85 C)
-and doc/record_transfer.csv, and stops with a message when any of them is missing or garbled. No whole signoff
-run of the present benches was at hand, so the committed plots were drawn from runs of `signoff sim
-signoff/column.toml column noise` and `signoff sim benches/records.toml model` at tt, ss_cold and ff_hot, placed
-where a signoff run leaves them. Their circuits, benches and model are those of commit 9f493eb. The model bench
-ran under benches/records.toml, which triples every time-out, because it now takes 11 to 12 min of CPU time, about
-8 of them in its transfer deck since the frame sequencer drives it. Under signoff/column.toml it ran past its
-10 min at every corner, so model_agreement was not measured there. In the runs under benches/records.toml the
-model lay within 2.5, 1.8 and 6.6 mV of the transistors at tt, ss_cold and ff_hot. The transistor figures come
-from the extracted pixel and cds_amp, with the other cells from their schematics.
+(`make layout_png`), and writes the datasheet's results table (doc/datasheet_results.rst) with
+scripts/datasheet_table.py. It reads the results that `signoff run signoff/column.toml` leaves in
+build/signoff/column (the model bench's points, the column bench's code sweep and its raw file at tt, the noise
+bench at 85 C and the table of values) and doc/record_transfer.csv, and stops with a message when any of them is
+missing or garbled. The committed plots and table were drawn from the run named under Results, whose transistor
+figures come from the extracted pixel and cds_amp with the other cells from their schematics.
 
 ![transfer curve, transistors and model](doc/transfer_model_transistors.png)
 

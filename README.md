@@ -270,6 +270,17 @@ figures come from the extracted pixel and cds_amp with the other cells from thei
 
 ![noise contributions at 85 C](doc/noise_contributions.png)
 
+## Release
+
+`signoff run --release` was run on each configuration in the clean clone of commit 3dc1b26, after its `.ci/run`.
+Their last lines were:
+
+```
+SIGNOFF PASS cds_amp: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS pixel: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS column: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
 ## Tools and commands
 
 The project needs ngspice 45 with d_cosim and Icarus support, xschem and Magic with the SKY130 PDK under

@@ -25,13 +25,20 @@ meas tran out_held find v(out) at=1555u
 meas tran vcm_held find v(xcolumn.vcm) at=1555u
 let offset_mv = 1000*(out_held - vcm_held)
 
-* fd drift over the frame with no photocurrent
+* release step, fd 5 us after the reset's release against fd under reset
+meas tran fd_reset find v(pd) at=539u
 meas tran fd_released find v(pd) at=545u
+let release_step_mv = abs(1000*(fd_released - fd_reset))
+echo "release_step_mv = $&release_step_mv"
+
+* fd drift over the frame with no photocurrent
 meas tran fd_end find v(pd) at=1539u
 let fd_drift_mv = 1000*(fd_end - fd_released)
+let dark_drift_mv = abs(fd_drift_mv)
 
 echo "offset_mv = $&offset_mv"
 echo "fd_drift_mv = $&fd_drift_mv"
+echo "dark_drift_mv = $&dark_drift_mv"
 shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -11,8 +11,8 @@ vrst rst_b_source 0 {vdd}
 vsel sel_source 0 {vdd}
 rrst rst_b_source rst_b 1k
 rsel sel_source sel 1k
-xpixel vdd 0 vref fd col reset_gate select_gate follower follower pixel
-xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
+xpixel vdd 0 vref fd col reset_gate select_gate follower follower compensation pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate compensation row_driver
 xbias vdd 0 ibias col ota_bias buffer_bias comparator_bias column_bias
 vota_bias vdd ota_bias 0
 vbuffer_bias vdd buffer_bias 0

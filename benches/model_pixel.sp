@@ -17,8 +17,8 @@ vrst rst_b_source 0 dc {vdd} pwl(0 0 0.1u 0 0.105u {vdd})
 vsel sel_source 0 {vdd}
 rrst rst_b_source rst_b 1k
 rsel sel_source sel 1k
-xpixel vdd 0 vref pd col reset_gate select_gate follower follower pixel
-xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
+xpixel vdd 0 vref pd col reset_gate select_gate follower follower compensation pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate compensation row_driver
 xbias vdd 0 ibias col ota_bias buffer_bias comparator_bias column_bias
 vota_bias vdd ota_bias 0
 vbuffer_bias vdd buffer_bias 0
@@ -27,8 +27,8 @@ cwire_col col 0 100f
 * a twin with fd held from vref, for the current of fd's devices near and above vref
 vheld fd_held vref 0
 ibias_held vdd ibias_held 1u
-xheld vdd 0 vref fd_held col_held reset_gate_held select_gate_held follower_held follower_held pixel
-xdriver_held vdd 0 sel sel reset_gate_held select_gate_held row_driver
+xheld vdd 0 vref fd_held col_held reset_gate_held select_gate_held follower_held follower_held compensation_held pixel
+xdriver_held vdd 0 sel sel reset_gate_held select_gate_held compensation_held row_driver
 xbias_held vdd 0 ibias_held col_held ota_bias buffer_bias comparator_bias column_bias
 cwire_col_held col_held 0 100f
 

@@ -1,5 +1,7 @@
 pixel levels under reset, select clip and FD capacitance
-.option gmin=1e-15 chgtol=1e-16
+* the default reltol steps over the row driver's sub-nanosecond release edge and misplaces the
+* reset's charge on fd by up to 15 mV, so this bench tightens it
+.option gmin=1e-15 chgtol=1e-16 reltol=1e-4
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
@@ -20,8 +22,8 @@ rphotodiode photodiode_value 0 1meg
 
 vrst rst_b 0 dc {vdd} pwl(0 0 0.5u 0 0.505u {vdd})
 vsel sel 0 {vdd}
-xpixel vdd 0 vref pd col reset_gate select_gate follower follower pixel
-xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
+xpixel vdd 0 vref pd col reset_gate select_gate follower follower compensation pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate compensation row_driver
 xbias vdd 0 ibias col ota_bias buffer_bias comparator_bias column_bias
 vota_bias vdd ota_bias 0
 vbuffer_bias vdd buffer_bias 0
@@ -56,8 +58,6 @@ echo "photodiode_ff = $&photodiode_ff"
 * the select clip is the highest col level that a rising fd can reach
 dc vref 0.8 $&@vdd[dc] 0.01
 meas dc select_clip max v(col)
-let clip_margin_mv = 1000*(select_clip - op1.reset_col)
-echo "clip_margin_mv = $&clip_margin_mv"
 
 * fd capacitance from the slope of a 1 nA discharge just after release
 alter vref dc=$&dc1.vref_search
@@ -66,6 +66,20 @@ meas tran fd_start find v(pd) at=1u
 meas tran fd_end find v(pd) at=3u
 let c_fd_ff = 1e15*1e-9*2e-6/(fd_start - fd_end)
 echo "c_fd_ff = $&c_fd_ff"
+
+* highest col level of a 1 ms dark frame, from 1 us after release
+alter ipd dc=0
+tran 1u 1001u
+meas tran dark_col_max max v(col) from=1.5u to=1000.5u
+meas tran fd_released find v(pd) at=1.5u
+meas tran fd_dark_end find v(pd) at=1000.5u
+let release_step_mv = 1000*(fd_released - dc1.vref_search)
+let clip_margin_mv = 1000*(dc2.select_clip - dark_col_max)
+let reset_clip_margin_mv = 1000*(dc2.select_clip - op1.reset_col)
+echo "release_step_mv = $&release_step_mv"
+echo "dark_col_max = $&dark_col_max"
+echo "clip_margin_mv = $&clip_margin_mv"
+echo "reset_clip_margin_mv = $&reset_clip_margin_mv"
 
 * junction leakage at 85 C, at this corner's process
 option temp=85

@@ -1,5 +1,7 @@
 pixel cell levels under reset and select clip, with ideal row and column drives
-.option gmin=1e-15 chgtol=1e-16
+* the default reltol steps over the row driver's sub-nanosecond release edge and misplaces the
+* reset's charge on fd by up to 15 mV, so this bench tightens it
+.option gmin=1e-15 chgtol=1e-16 reltol=1e-4
 
 vdd vdd 0 {vdd}
 vref vref 0 1.1
@@ -10,12 +12,14 @@ ipd pd 0 1n
 xpd pd 0 sky130_fd_pr__cap_mim_m3_1 w={pd_side} l={pd_side}
 xjunction 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=0.25e-12 perim=2e-6
 
-* row lines through 1 kohm, released at 0.5 us
-vreset reset_source 0 dc {vdd} pwl(0 0 0.5u 0 0.505u {vdd})
+* row lines through 1 kohm, released at 0.5 us with the row driver's 4 ns reset edge, the compensation line falling half way
+vreset reset_source 0 dc {vdd} pwl(0 0 0.5u 0 0.504u {vdd})
 rreset reset_source reset_gate 1k
+vcompensation compensation_source 0 dc 0 pwl(0 {vdd} 0.502u {vdd} 0.5023u 0)
+rcompensation compensation_source compensation 1k
 vselect select_source 0 {vdd}
 rselect select_source select_gate 1k
-xpixel vdd 0 vref pd col reset_gate select_gate follower follower pixel
+xpixel vdd 0 vref pd col reset_gate select_gate follower follower compensation pixel
 
 * column load and line
 iload col 0 4u
@@ -40,8 +44,6 @@ echo "reset_follower = $&reset_follower"
 * the select clip is the highest col level that a rising fd can reach
 dc vref 0.8 $&@vdd[dc] 0.01
 meas dc select_clip max v(col)
-let clip_margin_mv = 1000*(select_clip - op1.reset_col)
-echo "clip_margin_mv = $&clip_margin_mv"
 
 * fd capacitance from the slope of a 1 nA discharge just after release
 alter vref dc=$&dc1.vref_search
@@ -50,6 +52,20 @@ meas tran fd_start find v(pd) at=1u
 meas tran fd_end find v(pd) at=3u
 let c_fd_ff = 1e15*1e-9*2e-6/(fd_start - fd_end)
 echo "c_fd_ff = $&c_fd_ff"
+
+* highest col level of a 1 ms dark frame, from 1 us after release
+alter ipd dc=0
+tran 1u 1001u
+meas tran dark_col_max max v(col) from=1.5u to=1000.5u
+meas tran fd_released find v(pd) at=1.5u
+meas tran fd_dark_end find v(pd) at=1000.5u
+let release_step_mv = 1000*(fd_released - dc1.vref_search)
+let clip_margin_mv = 1000*(dc2.select_clip - dark_col_max)
+let reset_clip_margin_mv = 1000*(dc2.select_clip - op1.reset_col)
+echo "release_step_mv = $&release_step_mv"
+echo "dark_col_max = $&dark_col_max"
+echo "clip_margin_mv = $&clip_margin_mv"
+echo "reset_clip_margin_mv = $&reset_clip_margin_mv"
 shell python3 $ROOT/scripts/cpu_time.py
 .endc
 .end

@@ -18,8 +18,8 @@ xjunction 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=0.25e-12 perim=2e-6
 * pixel selected and out of reset, loop opened between follower and feedback gate
 vrst rst_b 0 {vdd}
 vsel sel 0 {vdd}
-xpixel vdd 0 vref pd col reset_gate select_gate follower feedback pixel
-xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
+xpixel vdd 0 vref pd col reset_gate select_gate follower feedback compensation pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate compensation row_driver
 vinject feedback follower dc 0 ac 1
 
 * column line as at readout: load, wire, comparator input and C1 into the amplifier

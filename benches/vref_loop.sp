@@ -43,10 +43,10 @@ vrst rst_b 0 0
 vsel sel 0 0
 vref_rst ref_rst_b 0 {vdd}
 vref_sel ref_sel 0 {vdd}
-xpixel vdd 0 vref pd col reset_gate select_gate pixel_out pixel_out pixel
-xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
-xreference vdd 0 vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out pixel
-xreference_driver vdd 0 ref_rst_b ref_sel ref_reset_gate ref_select_gate row_driver
+xpixel vdd 0 vref pd col reset_gate select_gate pixel_out pixel_out compensation pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate compensation row_driver
+xreference vdd 0 vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out ref_compensation pixel
+xreference_driver vdd 0 ref_rst_b ref_sel ref_reset_gate ref_select_gate ref_compensation row_driver
 
 * The loop is opened at the gate of Mpair_out, where vref returns to the first stage. A plain deck
 * can't cut a net inside vref_buffer, so the probe's series source is applied in Norton form: a

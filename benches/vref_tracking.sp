@@ -47,10 +47,10 @@ rrst rst_b_source rst_b 1k
 rsel sel_source sel 1k
 rref_rst ref_rst_b_source ref_rst_b 1k
 rref_sel ref_sel_source ref_sel 1k
-xpixel vdd 0 vref pd col reset_gate select_gate pixel_out pixel_out pixel
-xdriver vdd 0 rst_b sel reset_gate select_gate row_driver
-xreference vdd 0 vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out pixel
-xreference_driver vdd 0 ref_rst_b ref_sel ref_reset_gate ref_select_gate row_driver
+xpixel vdd 0 vref pd col reset_gate select_gate pixel_out pixel_out compensation pixel
+xdriver vdd 0 rst_b sel reset_gate select_gate compensation row_driver
+xreference vdd 0 vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out ref_compensation pixel
+xreference_driver vdd 0 ref_rst_b ref_sel ref_reset_gate ref_select_gate ref_compensation row_driver
 
 .control
 set num_threads=1

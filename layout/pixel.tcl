@@ -34,34 +34,43 @@ proc pin {name index layer x1 y1 x2 y2} {
 
 set top {0 0}
 set reset {0 0}
-set reset_second {1.3 0}
 set feedback {2.8 0}
 set follower {0.5 -4.3}
 set select {6.27 -13.385}
 
 # reset and feedback in one n-well at vref
-# Gates are contacted on top only, so that the drains can leave downwards on metal 1.
-place mreset pfet_01v8 $reset w 2.5 l 0.15 nf 1 guard 0 botc 0
-place mreset_second pfet_01v8 $reset_second w 2.5 l 0.15 nf 1 guard 0 botc 0
+# The two reset fingers share their drain on fd. The generator contacts them at opposite ends, so the
+# reset gate runs round the left side.
+place mreset pfet_01v8 $reset w 2.5 l 0.15 nf 2 guard 0
 place mfeedback pfet_01v8 $feedback w 0.5 l 4 nf 2 guard 0 botc 0
-area $top -0.3 -0.25 12.3 3.65
+area $top -0.3 -0.25 12.3 3.85
 sky130::nwell_draw
 rect m1 $feedback 0.49 1.015 8.74 1.245
 
 # sources to the well ring
-foreach origin [list $reset $reset_second] {
-    rect li $origin 0.24 -0.3 0.41 0.3
-}
+rect li $reset -0.3 1.6 0.41 1.8
+rect li $reset 1.2 -0.3 1.37 0.6
 foreach x {0.24 8.82} {
     rect li $feedback $x -0.3 [expr {$x + 0.17}] 0.3
 }
 
 # fd
-foreach origin [list $reset $reset_second] {
-    rect m1 $origin 0.65 -1.0 0.88 0.31
-}
+via1 $reset 0.805 1.75
+rect m2 $reset 0.675 1.62 2.46 1.88
+rect m2 $reset 2.2 -1.4 2.46 1.88
+rect m1 $reset 2.15 -1.4 2.51 -0.77
+via1 $reset 2.33 -1.2
 rect m1 $feedback 4.50 -1.0 4.73 0.31
-rect m1 $top 0.65 -1.0 7.53 -0.77
+rect m1 $top 1.55 -1.0 7.53 -0.77
+
+# reset gate
+rect m1 $reset -0.2 0.065 0.71 0.295
+rect m1 $reset -0.2 0.065 0.03 3.435
+rect m1 $reset -0.2 3.205 1.19 3.435
+
+# compensation line beside the fd bar
+# Its 5.2 um run at minimum spacing is the compensation capacitor, about 0.67 fF in the extraction.
+rect m1 $top -0.4 -0.63 6.76 -0.40
 
 # follower in the substrate
 place mfollower nfet_03v3_nvt $follower w 1 l 0.9 nf 1 botc 0
@@ -101,20 +110,19 @@ rect m1 $top 1.055 -5.6 4.6 -5.37
 mcon $top 4.385 -5.6 4.555 -5.37
 
 # vref tap
-mcon $top 5.0 3.565 5.4 3.735
+mcon $top 5.0 3.765 5.4 3.935
 
 # ports
 pin vdd 1 m1 1.055 -5.6 1.6 -5.37
 pin vss 2 m1 -0.4 -3.3 0.585 -3.0
-pin vref 3 m1 4.94 3.535 5.46 3.765
+pin vref 3 m1 4.94 3.735 5.46 3.965
 pin fd 4 m1 2.5 -1.0 3.0 -0.77
 pin col 5 m2 11.3 -11.73 11.8 -11.47
-rect m1 $reset_second 0.40 3.015 0.69 3.3
-rect m1 $top 0.40 3.015 1.99 3.3
-pin reset_gate 6 m1 0.40 3.015 0.69 4.3
+pin reset_gate 6 m1 0.42 3.205 0.71 4.5
 pin select_gate 7 m1 3.0 -10.15 6.40 -9.85
 pin follower 8 m2 2.23 -7.0 2.49 -6.5
 pin feedback 9 m1 9.3 1.015 9.6 1.245
+pin compensation 10 m1 -0.4 -0.63 -0.1 -0.40
 
 select top cell
 drc check

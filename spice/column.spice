@@ -4,10 +4,10 @@
 
 * pixels and their row drivers
 * the feedback gate of each pixel is a port of its own and is tied to that pixel's follower here
-xpixel vdd vss vref pd col reset_gate select_gate pixel_out pixel_out pixel
-xpixel_driver vdd vss rst_b sel reset_gate select_gate row_driver
-xreference vdd vss vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out pixel
-xreference_driver vdd vss ref_rst_b ref_sel ref_reset_gate ref_select_gate row_driver
+xpixel vdd vss vref pd col reset_gate select_gate pixel_out pixel_out compensation pixel
+xpixel_driver vdd vss rst_b sel reset_gate select_gate compensation row_driver
+xreference vdd vss vref pd_ref col ref_reset_gate ref_select_gate reference_out reference_out ref_compensation pixel
+xreference_driver vdd vss ref_rst_b ref_sel ref_reset_gate ref_select_gate ref_compensation row_driver
 
 * bias and read chain
 xbias vdd vss ibias col ota_bias buffer_bias comparator_bias column_bias

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=reset_gate}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=select_gate}
 C {devices/iopin.sym} -200 280 0 0 {name=p8 lab=follower}
 C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=feedback}
+C {devices/ipin.sym} -200 360 0 0 {name=p10 lab=compensation}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=Mreset0
 W=2.5
 L=0.15
@@ -51,6 +52,7 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=lr2 lab=reset_gate}
 C {devices/lab_pin.sym} 20 130 0 1 {name=lr3 lab=fd}
 C {devices/lab_pin.sym} 20 100 0 1 {name=lr4 lab=vref}
 T {matched to Mreset0} 40 40 0 0 0.2 0.2 {}
+T {compensation has no device here: it couples about 0.6 fF onto FD through metal-1 drawn beside the FD bar, which only the extraction holds, because the kit has no capacitor as small} -360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=Mfeedback0
 W=0.5
 L=4

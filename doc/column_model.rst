@@ -17,11 +17,9 @@ Each pixel, the main one and its reference twin, has its own FD and the same equ
   is released, FD steps up by ``RELEASE_STEP``.
 - After release, ``C_FD dFD/dt = -(I_photo - I_feedback)`` with
   ``I_feedback = (I_sat(VREF - follower) + WELL_LEAKAGE)(1 - exp(-(VREF - FD)/Ut))``. I_sat is the feedback
-  transistor's current at its source-gate voltage, from a table of that voltage at each photocurrent of the
-  1-2-5 grid from 1 pA to 2 uA (``FEEDBACK_VSG_1P`` to ``FEEDBACK_VSG_2U``), with ln(I) linear in the voltage
-  between grid points and the end segments carried on beyond the grid. ``WELL_LEAKAGE`` is the saturation
-  current of FD's p+ drains in the n-well at VREF. Once the release step has lifted FD above VREF, the drain
-  term turns both currents round and pulls FD back towards VREF.
+  transistor's current at its source-gate voltage (see below). ``WELL_LEAKAGE`` is the saturation current of
+  FD's p+ drains in the n-well at VREF. Once the release step has lifted FD above VREF, the drain term turns both
+  currents round and pulls FD back towards VREF.
 - The follower output is ``FOLLOWER_GAIN FD + FOLLOWER_OFFSET`` and drives the feedback gate. The column is
   ``COL_GAIN FD + COL_OFFSET``, held between the load's floor ``COL_FLOOR`` and the select's clip
   ``COL_CLIP``. With no pixel selected the column sits at the floor, and with both selected the higher pixel
@@ -32,6 +30,37 @@ Each pixel, the main one and its reference twin, has its own FD and the same equ
   clipped to ``OUT_LOW`` and ``OUT_HIGH``.
 - On each rising cmp_clk, cmp_out latches ``col + COMPARATOR_OFFSET > vtarget``.
 - VREF is ``SUPPLY (94.5 + code)/189 + BUFFER_OFFSET`` and follows the code at once.
+
+Feedback transistor
+-------------------
+
+The feedback transistor follows the EKV interpolation from weak to strong inversion, with its source and n-well
+at VREF and its gate at the follower output:
+
+.. math::
+
+   I_{sat} = I_s \ln^2\left(1 + e^{(V_{sg} - V_t)/(2 n U_T)}\right), \qquad
+   V_{sg} = V_t + 2 n U_T \ln\left(e^{\sqrt{I/I_s}} - 1\right)
+
+The second form gives the settled source-gate voltage at a photocurrent, which the settled levels, the ideal
+code and the knee use. Well below I_s the current grows a decade for every n U_T ln 10 of source-gate voltage,
+and well above it the law becomes the square law.
+
+==========  ==============================  =============================================================
+symbol      parameter                       meaning
+==========  ==============================  =============================================================
+I_s         ``FEEDBACK_SPECIFIC_CURRENT``   specific current, where weak and strong inversion meet (A)
+V_t         ``FEEDBACK_THRESHOLD``          threshold, the magnitude of the source-gate voltage (V)
+n           ``FEEDBACK_SLOPE``              slope factor
+U_T         ``TEMPERATURE``                 thermal voltage kT/q at the model's temperature
+V_sg        VREF less the follower output   source-gate voltage (V)
+==========  ==============================  =============================================================
+
+The three parameters are fitted at the corner (see below), and U_T follows ``TEMPERATURE``. Between the fitted
+points the law is smooth, so exposures and photocurrents off the bench's grid need no table.
+
+Integration
+-----------
 
 The pixels are integrated in steps of ``TIME_STEP`` (100 ns) and up to every edge of a control or a
 photocurrent, so each edge acts on a state that is exactly up to date. Each step is an exponential-Euler step of
@@ -77,7 +106,7 @@ parameters                              block bench
 ``C_FD``, ``RELEASE_STEP``              benches/model_pixel.sp: slope of FD under 1 nA after release, and FD
                                         after a dark release simulated at 0.02 ns steps
 ``RESET_RESISTANCE``                    benches/model_pixel.sp: VREF less FD under reset with 2 uA
-``FEEDBACK_VSG_*``, ``WELL_LEAKAGE``    benches/model_pixel.sp: settled levels from 1 pA to 2 uA at the VREF that
+``FEEDBACK_*``, ``WELL_LEAKAGE``        benches/model_pixel.sp: settled levels from 1 pA to 2 uA at the VREF that
                                         puts the column at vtarget with 1 nA, and the current into FD held from
                                         0.1 V below to 0.12 V above VREF
 ``FOLLOWER_*``, ``COL_*``               benches/model_follower.sp: follower and column against FD held by a
@@ -92,9 +121,14 @@ parameters                              block bench
 
 The fits fail, and the bench with them, when a deck prints an error or leaves out a row, when the feedback no
 longer holds FD between ground and VREF at 100 nA, when a DAC tap lies more than 2 mV from its ratio, or when
-the amplifier's gain is not positive and linear to 2 mV. The feedback table is taken through the points where
-FD settles between ground and VREF, with the well current and the drain term taken out of each photocurrent.
-The well current is the current into FD from 2 Ut above VREF up to the release step, less the table's channel.
+the amplifier's gain is not positive and linear to 2 mV. The feedback law is a least-squares fit of the
+source-gate voltage over the pixel bench's points where FD settles between ground and VREF, with the well
+current and the drain term taken out of each photocurrent. Points with FD within 3 U_T of VREF are left out,
+because their channel current is a small difference of the photocurrent and the well current. Once I_s is held
+the law is linear in V_t and n, so each trial I_s is a line fit, and I_s is scanned from 1 fA to 10 mA and then
+refined by golden section. The fit fails with fewer than four points, with the best I_s at either end of the
+scan, or with n outside 1 to 4. The well current is the current into FD from 2 U_T above VREF up to the release
+step, less the channel of a first fit of the law that leaves the well current out.
 
 Model bench
 -----------
@@ -117,35 +151,45 @@ log_reference_v              the model's log reference, held after the power-up 
 log_reference_error_mv       the model's held output at 1 nA less its log reference
 code, ideal_code             the model's searched code and its ideal code
 c_fd_ff, well_leakage_fa     the fitted C_FD and well current
+feedback_specific_na         the fitted I_s, in nA
+feedback_threshold_v         the fitted V_t
+feedback_slope               the fitted n
+feedback_residual_mv         largest residual of the law's source-gate voltage over the fitted points
 follower_residual_mv         largest residual of the column's line fit
 cpu_s                        CPU time of the bench and everything it ran
 ===========================  ===============================================================================
 
-These figures come from the ``.ci/run`` on a clean clone of commit 3dc1b26 (``signoff run
-signoff/column.toml``), on the extracted pixel and cds_amp with the other cells from their schematics.
+These figures come from ``signoff sim signoff/column.toml model --corner NAME --samples 0`` at each corner,
+run outside CI on the sources of this page, with the extracted pixel and cds_amp and the other cells from their
+schematics.
 
-========================  ========  ========  ========
-figure                    tt        ss_cold   ff_hot
-========================  ========  ========  ========
-error_mv                  2.50      1.70      6.60
-sensitivity_mv_per_pa     29.58     30.19     17.46
-slope_1n_10n_mv           129.9     109.5     134.8
-slope_10n_100n_mv         146.1     120.0     161.8
-knee_pa                   9.41      11.40     7.53
-log_reference_v           0.9273    0.9587    0.9233
-log_reference_error_mv    -1.48     -1.41     -1.47
-code (ideal)              27 (27)   50 (50)   9 (9)
-c_fd_ff                   27.31     27.30     27.11
-well_leakage_fa           1.4       0         656
-follower_residual_mv      2.1       7.1       2.5
-cpu_s                     498       498       510
-========================  ========  ========  ========
+============================  ========  ========  ========
+figure                        tt        ss_cold   ff_hot
+============================  ========  ========  ========
+error_mv                      13.10     13.32     12.68
+sensitivity_mv_per_pa         28.74     29.94     19.09
+slope_1n_10n_mv               113.2     103.0     125.1
+slope_10n_100n_mv             148.1     128.6     164.1
+knee_pa                       9.44      11.63     7.32
+log_reference_v               0.9354    0.9577    0.9270
+log_reference_error_mv        -1.48     -1.41     -1.48
+code (ideal)                  27 (27)   50 (50)   10 (10)
+c_fd_ff                       27.31     27.30     27.11
+well_leakage_fa               0         0         802
+feedback_specific_na          48.18     72.19     46.89
+feedback_threshold_v          0.8767    1.0262    0.7733
+feedback_slope                1.673     2.015     1.546
+feedback_residual_mv          17.2      17.4      6.3
+follower_residual_mv          2.1       7.1       2.5
+cpu_s                         483       516       477
+============================  ========  ========  ========
 
 Most of the CPU time is the transfer deck. The bench ``model_alone`` runs the same fit and model without it
-(50 s at tt), and the project's row model_sensitivity and its planted fault read that bench. At ss_cold the
-reset level lies in the bend below the select's clip, which the line fit averages, and the logarithmic points
-drift 1 mV a decade away from the transistors. At ff_hot the logarithmic points lie about 5 mV under the
-transistors at every photocurrent.
+(39 s at tt), and the project's row model_sensitivity and its planted fault read that bench. Most of the error
+is the law's residual, which the held output carries almost one for one because double sampling cancels VREF
+but not the source-gate voltage. At tt and ss_cold the model lies 10 to 13 mV above the transistors from 20 pA
+to 200 pA and up to 12 mV below them from 5 nA to 50 nA. At ff_hot it lies up to 13 mV below them from 10 nA to
+50 nA.
 
 Command-line use
 ----------------
@@ -168,5 +212,7 @@ Limits
 
 The model has no noise and no mismatch. VREF follows the code at once, the comparator decides at once, and the
 held output changes only with the column's coupling. FD has no junction to ground, so above about 500 nA it
-falls without limit while the column stays on its floor, which keeps out saturated. The feedback table depends
+falls without limit while the column stays on its floor, which keeps out saturated. The feedback law depends
 on the source-gate voltage alone, so the feedback transistor's drain voltage acts only through the drain term.
+Its slope per decade rises faster with current than the narrow feedback device's does (81 to 147 mV a decade from
+1 pA to 100 nA at tt), so three parameters leave a residual of up to about 17 mV, which the held output shows.

@@ -10,7 +10,7 @@ module column_model #(
     parameter real C_FD = 27.32e-15,
     parameter real RESET_RESISTANCE = 1604.0,
     parameter real RELEASE_STEP = 0.0705,
-    parameter real WELL_LEAKAGE = 1.4e-15,
+    parameter real WELL_LEAKAGE = 0.0,
     parameter real FOLLOWER_GAIN = 0.8259,
     parameter real FOLLOWER_OFFSET = -0.0791,
     parameter real COL_GAIN = 0.8253,
@@ -18,27 +18,10 @@ module column_model #(
     parameter real COL_FLOOR = 0.008,
     parameter real COL_CLIP = 1.207,
 
-    // feedback source-gate voltage at each photocurrent of the 1-2-5 grid
-    parameter real FEEDBACK_VSG_1P = 0.4277,
-    parameter real FEEDBACK_VSG_2P = 0.4518,
-    parameter real FEEDBACK_VSG_5P = 0.4842,
-    parameter real FEEDBACK_VSG_10P = 0.5092,
-    parameter real FEEDBACK_VSG_20P = 0.5349,
-    parameter real FEEDBACK_VSG_50P = 0.5702,
-    parameter real FEEDBACK_VSG_100P = 0.5984,
-    parameter real FEEDBACK_VSG_200P = 0.6285,
-    parameter real FEEDBACK_VSG_500P = 0.6717,
-    parameter real FEEDBACK_VSG_1N = 0.7073,
-    parameter real FEEDBACK_VSG_2N = 0.7452,
-    parameter real FEEDBACK_VSG_5N = 0.7975,
-    parameter real FEEDBACK_VSG_10N = 0.8378,
-    parameter real FEEDBACK_VSG_20N = 0.8788,
-    parameter real FEEDBACK_VSG_50N = 0.9360,
-    parameter real FEEDBACK_VSG_100N = 0.9847,
-    parameter real FEEDBACK_VSG_200N = 1.043,
-    parameter real FEEDBACK_VSG_500N = 1.144,
-    parameter real FEEDBACK_VSG_1U = 1.221,
-    parameter real FEEDBACK_VSG_2U = 1.298,
+    // feedback transistor
+    parameter real FEEDBACK_SPECIFIC_CURRENT = 48.18e-9,
+    parameter real FEEDBACK_THRESHOLD = 0.8767,
+    parameter real FEEDBACK_SLOPE = 1.6726,
 
     // amplifier
     parameter real COMMON_MODE = 0.5,
@@ -68,7 +51,6 @@ module column_model #(
     output real        out
 );
 
-  localparam int GRID = 20;
   localparam real THERMAL_VOLTAGE = 8.617333e-5 * (TEMPERATURE + 273.15);
 
   // levels
@@ -94,76 +76,34 @@ module column_model #(
   logic autozero;
   logic sampling;
 
-  // feedback table
-  real  table_vsg[GRID];
-  real  table_log_current[GRID];
-
-  function automatic real grid_current(input int index);
-    real mantissa;
-    case (index % 3)
-      0: mantissa = 1.0;
-      1: mantissa = 2.0;
-      default: mantissa = 5.0;
-    endcase
-    return mantissa * 10.0 ** (index / 3 - 12);
+  function automatic real softplus(input real argument);
+    if (argument > 40.0) return argument;
+    if (argument < -30.0) return $exp(argument);
+    return $ln(1.0 + $exp(argument));
   endfunction
 
-  function automatic real grid_vsg(input int index);
-    case (index)
-      0: return FEEDBACK_VSG_1P;
-      1: return FEEDBACK_VSG_2P;
-      2: return FEEDBACK_VSG_5P;
-      3: return FEEDBACK_VSG_10P;
-      4: return FEEDBACK_VSG_20P;
-      5: return FEEDBACK_VSG_50P;
-      6: return FEEDBACK_VSG_100P;
-      7: return FEEDBACK_VSG_200P;
-      8: return FEEDBACK_VSG_500P;
-      9: return FEEDBACK_VSG_1N;
-      10: return FEEDBACK_VSG_2N;
-      11: return FEEDBACK_VSG_5N;
-      12: return FEEDBACK_VSG_10N;
-      13: return FEEDBACK_VSG_20N;
-      14: return FEEDBACK_VSG_50N;
-      15: return FEEDBACK_VSG_100N;
-      16: return FEEDBACK_VSG_200N;
-      17: return FEEDBACK_VSG_500N;
-      18: return FEEDBACK_VSG_1U;
-      default: return FEEDBACK_VSG_2U;
-    endcase
-  endfunction
-
-  initial
-    for (int index = 0; index < GRID; index++) begin
-      table_vsg[index] = grid_vsg(index);
-      table_log_current[index] = $ln(grid_current(index));
-    end
-
-  // ln(I_sat) is linear in vsg between grid points, and the end segments carry on beyond the grid
-  function automatic int segment(input real vsg);
-    int index;
-    index = 0;
-    while (index < GRID - 2 && vsg > table_vsg[index + 1]) index++;
-    return index;
-  endfunction
-
-  function automatic real segment_slope(input int index);
-    return (table_log_current[index + 1] - table_log_current[index]) / (table_vsg[index + 1] - table_vsg[index]);
+  // feedback transistor from weak to strong inversion: I_sat = I_s ln^2(1 + exp((vsg - V_t)/(2 n Ut)))
+  function automatic real inversion(input real vsg);
+    return (vsg - FEEDBACK_THRESHOLD) / (2.0 * FEEDBACK_SLOPE * THERMAL_VOLTAGE);
   endfunction
 
   function automatic real saturation_current(input real vsg);
-    int index;
-    index = segment(vsg);
-    return $exp(table_log_current[index] + (vsg - table_vsg[index]) * segment_slope(index));
+    real level;
+    level = softplus(inversion(vsg));
+    return FEEDBACK_SPECIFIC_CURRENT * level * level;
   endfunction
 
+  function automatic real saturation_conductance(input real vsg);
+    return FEEDBACK_SPECIFIC_CURRENT * softplus(inversion(vsg)) / (1.0 + $exp(-inversion(vsg)))
+           / (FEEDBACK_SLOPE * THERMAL_VOLTAGE);
+  endfunction
+
+  // vsg = V_t + 2 n Ut ln(exp(sqrt(I/I_s)) - 1)
   function automatic real settled_vsg(input real current);
-    int  index;
-    real level;
-    level = $ln(current > 1e-18 ? current : 1e-18);
-    index = 0;
-    while (index < GRID - 2 && level > table_log_current[index + 1]) index++;
-    return table_vsg[index] + (level - table_log_current[index]) / segment_slope(index);
+    real root;
+    root = $sqrt((current > 1e-18 ? current : 1e-18) / FEEDBACK_SPECIFIC_CURRENT);
+    if (root < 40.0) root = $ln($exp(root) - 1.0);
+    return FEEDBACK_THRESHOLD + 2.0 * FEEDBACK_SLOPE * THERMAL_VOLTAGE * root;
   endfunction
 
   // follower and select
@@ -196,7 +136,7 @@ module column_model #(
     saturation = saturation_current(vsg);
     drain = 1.0 - $exp(-(vref - node) / THERMAL_VOLTAGE);
     rate = ((saturation + WELL_LEAKAGE) * drain - current) / C_FD;
-    slope = -(saturation * drain * segment_slope(segment(vsg)) * FOLLOWER_GAIN
+    slope = -(saturation_conductance(vsg) * drain * FOLLOWER_GAIN
               + (saturation + WELL_LEAKAGE) * (1.0 - drain) / THERMAL_VOLTAGE) / C_FD;
     if (slope * step > -1e-6) return node + rate * step;
     return node + rate * ($exp(slope * step) - 1.0) / slope;

@@ -15,24 +15,20 @@ NUMBER = re.compile(r'[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?')
 ERROR = re.compile(r'^\s*error\b', re.I)
 MODEL_SOURCES = ['logic/column_logic.sv', 'logic/column_search.sv', 'model/column_model.sv', 'model/transfer_tb.sv']
 MODEL_TIMEOUT = 900
-SUFFIXES = ['P', 'N', 'U']
 REFERENCE_CURRENT = 1e-9
 SWEEP_POINTS = 16
 TAPS = 189
+FEEDBACK_LAW = ['FEEDBACK_SPECIFIC_CURRENT', 'FEEDBACK_THRESHOLD', 'FEEDBACK_SLOPE']
 
 
 def grid_current(index):
     return (1.0, 2.0, 5.0)[index % 3] * 10.0 ** (index // 3 - 12)
 
 
-# the feedback table's grid runs 1-2-5 from 1 pA to 2 uA, and the transfer sweep is its first 16 points
+# the pixel bench runs 1-2-5 from 1 pA to 2 uA, and the transfer sweep is its first 16 points
 GRID = [grid_current(index) for index in range(20)]
 SWEEP = GRID[:SWEEP_POINTS]
 DENSE = [10 ** (-12 + index / 10) for index in range(64)]
-
-
-def grid_name(index):
-    return 'FEEDBACK_VSG_%d%s' % ((1, 2, 5)[index % 3] * 10 ** (index // 3 % 3), SUFFIXES[index // 9])
 
 
 def thermal_voltage(temperature):
@@ -114,57 +110,114 @@ def line_fit(points):
     return gain, offset, residual
 
 
-def saturation(voltages, vsg):
-    """The model's feedback current at vsg from its table on the grid."""
-    index = 0
-    while index < len(GRID) - 2 and vsg > voltages[index + 1]:
-        index += 1
-    fraction = (vsg - voltages[index]) / (voltages[index + 1] - voltages[index])
-    return GRID[index] * (GRID[index + 1] / GRID[index]) ** fraction
+def softplus(argument):
+    if argument > 40:
+        return argument
+    return math.log1p(math.exp(argument))
+
+
+def feedback_current(law, vsg, temperature):
+    """I_s ln^2(1 + exp((vsg - V_t)/(2 n Ut)))"""
+    level = softplus((vsg - law['FEEDBACK_THRESHOLD']) / (2 * law['FEEDBACK_SLOPE'] * thermal_voltage(temperature)))
+    return law['FEEDBACK_SPECIFIC_CURRENT'] * level * level
+
+
+def inversion_voltage(current, specific, temperature):
+    """2 Ut ln(exp(sqrt(I/I_s)) - 1), the law's source-gate voltage above V_t over n."""
+    root = math.sqrt(current / specific)
+    return 2 * thermal_voltage(temperature) * (root if root > 40 else math.log(math.expm1(root)))
+
+
+def feedback_vsg(law, current, temperature):
+    return (law['FEEDBACK_THRESHOLD']
+            + law['FEEDBACK_SLOPE'] * inversion_voltage(current, law['FEEDBACK_SPECIFIC_CURRENT'], temperature))
+
+
+def law_at(points, specific, temperature):
+    """Threshold and slope factor by a line fit of vsg on the inversion voltage, with I_s held."""
+    slope, threshold, _ = line_fit([(inversion_voltage(current, specific, temperature), vsg)
+                                    for vsg, current in points])
+    squares = sum((threshold + slope * inversion_voltage(current, specific, temperature) - vsg) ** 2
+                  for vsg, current in points)
+    return squares, threshold, slope
+
+
+def fit_law(points, temperature):
+    """Least squares of vsg over (vsg, current) points. The law is linear in V_t and n once I_s is held, so I_s is
+    scanned a tenth of a neper at a time from 1 fA to 10 mA and then refined by golden section."""
+    if len(points) < 4:
+        raise BenchError('the feedback law needs four points, got %d' % len(points))
+    if any(current <= 0 for _, current in points):
+        raise BenchError('feedback currents must be positive')
+
+    def squares(level):
+        return law_at(points, math.exp(level), temperature)[0]
+
+    low, high = math.log(1e-15), math.log(1e-2)
+    steps = int(round((high - low) / 0.1))
+    scan = [low + (high - low) * index / steps for index in range(steps + 1)]
+    errors = [squares(level) for level in scan]
+    best = errors.index(min(errors))
+    if best in (0, steps):
+        raise BenchError('the feedback law has no specific current between 1 fA and 10 mA')
+
+    # golden section on ln I_s between the scan's neighbours of the best point
+    left, right = scan[best - 1], scan[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    while right - left > 1e-6:
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if squares(inner_left) < squares(inner_right):
+            right = inner_right
+        else:
+            left = inner_left
+    specific = math.exp((left + right) / 2)
+    squares, threshold, slope = law_at(points, specific, temperature)
+    if not 1.0 < slope < 4.0:
+        raise BenchError('feedback slope factor %.3f out of range' % slope)
+    law = {'FEEDBACK_SPECIFIC_CURRENT': specific, 'FEEDBACK_THRESHOLD': threshold, 'FEEDBACK_SLOPE': slope}
+    residual = max(abs(feedback_vsg(law, current, temperature) - vsg) for vsg, current in points)
+    return law, residual
 
 
 def fit_feedback(table, vref, temperature, well_leakage=0.0, drain_term=True, required=SWEEP_POINTS):
-    """Source-gate voltage on the grid from (photocurrent, vsg, fd, follower, col) rows. The photocurrent is
-    (I_sat + I_well)(1 - exp(-(vref - fd)/Ut)), or I_sat alone without the drain term."""
+    """The feedback law from (photocurrent, vsg, fd, follower, col) rows, and its largest residual. The photocurrent
+    is (I_sat + I_well)(1 - exp(-(vref - fd)/Ut)), or I_sat alone without the drain term."""
     currents = [row[0] for row in table]
     if len(table) != len(GRID) or any(abs(current / grid - 1) > 1e-3 for current, grid in zip(currents, GRID)):
         raise BenchError('feedback currents %s are not the 1-2-5 grid from 1 pA to 2 uA' % currents)
 
-    # a point counts while fd settles between ground and vref, where the feedback carries the photocurrent
+    # A point counts while fd settles between ground and vref, where the feedback carries the photocurrent.
+    # Within 3 Ut of vref the channel is a small difference of the photocurrent and the well current over a small
+    # drain term, so those points are left out.
+    ut = thermal_voltage(temperature)
     points = []
     for current, vsg, fd, _, _ in table:
         if not 0 < fd < vref or (points and vsg <= points[-1][0]):
             break
+        if vref - fd < 3 * ut:
+            continue
         channel = current - well_leakage
         if drain_term:
-            channel = current / (1 - math.exp((fd - vref) / thermal_voltage(temperature))) - well_leakage
+            channel = current / (1 - math.exp((fd - vref) / ut)) - well_leakage
         if channel > 0 and (not points or channel > points[-1][1]):
             points.append((vsg, channel))
     if len(points) < 2 or points[-1][1] < 0.999 * GRID[required - 1]:
         raise BenchError('the feedback holds fd only up to %g A, short of %g A'
                          % (points[-1][1] if points else 0, GRID[required - 1]))
-
-    # vsg against log current through the points, carried on beyond them with the end segments
-    voltages = []
-    for grid in GRID:
-        index = 0
-        while index < len(points) - 2 and grid > points[index + 1][1]:
-            index += 1
-        (low_vsg, low), (high_vsg, high) = points[index], points[index + 1]
-        voltages.append(low_vsg + (high_vsg - low_vsg) * math.log(grid / low) / math.log(high / low))
-    return voltages
+    return fit_law(points, temperature)
 
 
-def fit_well_leakage(sweep, voltages, follower_gain, follower_offset, vref, temperature, step):
+def fit_well_leakage(sweep, law, follower_gain, follower_offset, vref, temperature, step):
     """I_well from (fd - vref, current into fd) rows from 2 Ut above vref to the release step, less the
-    channel of the table."""
+    channel of the law."""
     ut = thermal_voltage(temperature)
     top = max(step, 3 * ut)
     estimates = []
     for delta, current in sweep:
         if 2 * ut <= delta <= top:
             vsg = vref - (follower_gain * (vref + delta) + follower_offset)
-            estimates.append(current / (1 - math.exp(delta / ut)) - saturation(voltages, vsg))
+            estimates.append(current / (1 - math.exp(delta / ut)) - feedback_current(law, vsg, temperature))
     if not estimates:
         raise BenchError('no well current between %.1f and %.1f mV above vref' % (2000 * ut, 1000 * top))
     return max(0.0, sum(estimates) / len(estimates))
@@ -248,13 +301,14 @@ def extract(root, header, netlist, folder, temperature):
     follower = rows(simulate('model_follower', root, header, netlist, folder), 'follower', 3)
     parameters.update(fit_follower(follower, table[SWEEP_POINTS - 1][2], vref + max(found['release_step'], 0)))
 
-    # well current less the channel of the table as it stands, then the table less the well current
-    raw = fit_feedback(table, vref, temperature, drain_term=False)
+    # well current less the channel of the law as the table stands, then the law less the well current
+    raw, _ = fit_feedback(table, vref, temperature, drain_term=False)
     leakage = fit_well_leakage(rows(pixel, 'well', 2), raw, parameters['FOLLOWER_GAIN'],
                                parameters['FOLLOWER_OFFSET'], vref, temperature, found['release_step'])
     parameters['WELL_LEAKAGE'] = leakage
-    for index, voltage in enumerate(fit_feedback(table, vref, temperature, leakage)):
-        parameters[grid_name(index)] = voltage
+    law, residual = fit_feedback(table, vref, temperature, leakage)
+    parameters.update(law)
+    parameters['feedback_residual_mv'] = 1000 * residual
 
     amplifier = simulate('model_amplifier', root, header, netlist, folder)
     hold, = rows(amplifier, 'hold', 6)
@@ -347,6 +401,10 @@ def bench(root, header, netlist, folder, vtarget, temperature, transistors=True)
     report['ideal_code'] = model['ideal_code']
     report['c_fd_ff'] = 1e15 * parameters['C_FD']
     report['well_leakage_fa'] = 1e15 * parameters['WELL_LEAKAGE']
+    report['feedback_specific_na'] = 1e9 * parameters['FEEDBACK_SPECIFIC_CURRENT']
+    report['feedback_threshold_v'] = parameters['FEEDBACK_THRESHOLD']
+    report['feedback_slope'] = parameters['FEEDBACK_SLOPE']
+    report['feedback_residual_mv'] = parameters['feedback_residual_mv']
     report['follower_residual_mv'] = parameters['follower_residual_mv']
     return report
 

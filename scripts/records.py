@@ -190,14 +190,8 @@ def parameter(parameters, name):
 
 
 def settled_vsg(parameters, current):
-    voltages = [parameter(parameters, model_bench.grid_name(index)) for index in range(len(model_bench.GRID))]
-    logs = [math.log(grid) for grid in model_bench.GRID]
-    level = math.log(max(current, 1e-18))
-    index = 0
-    while index < len(logs) - 2 and level > logs[index + 1]:
-        index += 1
-    slope = (logs[index + 1] - logs[index]) / (voltages[index + 1] - voltages[index])
-    return voltages[index] + (level - logs[index]) / slope
+    law = {name: parameter(parameters, name) for name in model_bench.FEEDBACK_LAW}
+    return model_bench.feedback_vsg(law, max(current, 1e-18), parameter(parameters, 'TEMPERATURE'))
 
 
 def dac_vref(parameters, code):

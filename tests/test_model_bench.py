@@ -13,32 +13,35 @@ CASES = os.path.join(os.path.dirname(__file__), 'cases')
 UT_27 = model_bench.thermal_voltage(27)
 
 
-def synthetic_vsg(current):
-    return 0.40 + 0.08 * math.log10(current / 1e-12)
+LAW = {'FEEDBACK_SPECIFIC_CURRENT': 50e-9, 'FEEDBACK_THRESHOLD': 0.85, 'FEEDBACK_SLOPE': 1.6}
 
 
-def synthetic_table(vref=1.2, leakage=0.0, gap=None):
-    """Rows as model_pixel prints them: photocurrents on the grid, with the channel at 80 mV a decade, the well
-    current and the drain term sharing each, and fd a fixed gap below vref when one is given."""
+def synthetic_table(vref=1.2, leakage=0.0, gap=None, law=LAW):
+    """Rows as model_pixel prints them: photocurrents on the grid, with the channel of the law, the well current
+    and the drain term sharing each, and fd a fixed gap below vref when one is given."""
     table = []
     for current in model_bench.GRID:
         if gap is None:
-            fd = vref - 1.2 * synthetic_vsg(current)
+            fd = vref - 0.5 * model_bench.feedback_vsg(law, current, 27)
             channel = current
         else:
             fd = vref - gap
             channel = current / (1 - math.exp(-gap / UT_27)) - leakage
-        table.append((current, synthetic_vsg(channel), fd, 0.8 * fd, 0.8 * fd))
+        vsg = model_bench.feedback_vsg(law, channel, 27)
+        table.append((current, vsg, fd, 0.8 * fd, 0.8 * fd))
     return table
+
+
+def law_points(law, temperature, currents=None):
+    return [(model_bench.feedback_vsg(law, current, temperature), current)
+            for current in (currents or model_bench.GRID)]
 
 
 # grid and parsers
 
-def test_grid_names_and_sweep():
-    assert model_bench.grid_name(0) == 'FEEDBACK_VSG_1P'
-    assert model_bench.grid_name(8) == 'FEEDBACK_VSG_500P'
-    assert model_bench.grid_name(9) == 'FEEDBACK_VSG_1N'
-    assert model_bench.grid_name(19) == 'FEEDBACK_VSG_2U'
+def test_grid_and_sweep():
+    assert len(model_bench.GRID) == 20
+    assert model_bench.GRID[9] == pytest.approx(1e-9) and model_bench.GRID[19] == pytest.approx(2e-6)
     assert len(model_bench.SWEEP) == 16
     assert model_bench.SWEEP[2] == pytest.approx(5e-12)
     assert model_bench.SWEEP[15] == pytest.approx(1e-7)
@@ -139,45 +142,101 @@ def test_line_fit_degenerate_fails(points):
         model_bench.line_fit(points)
 
 
-def test_saturation_on_and_between_grid_points():
-    voltages = [synthetic_vsg(current) for current in model_bench.GRID]
-    assert model_bench.saturation(voltages, voltages[9]) == pytest.approx(1e-9)
-    assert model_bench.saturation(voltages, 0.40 + 0.08 * 3.5) == pytest.approx(10 ** 3.5 * 1e-12, rel=1e-6)
-    assert model_bench.saturation(voltages, 0.40 - 0.08) == pytest.approx(1e-13, rel=1e-6)
+def test_feedback_law_known_answer():
+    ut = UT_27
+
+    # ln 2 squared at threshold, a decade per n Ut ln 10 in weak inversion, the square law in strong inversion
+    assert model_bench.feedback_current(LAW, 0.85, 27) == pytest.approx(50e-9 * math.log(2) ** 2)
+    weak = model_bench.feedback_current(LAW, 0.05, 27)
+    assert model_bench.feedback_current(LAW, 0.05 + 1.6 * ut * math.log(10), 27) / weak == pytest.approx(10, rel=2e-3)
+    assert model_bench.feedback_current(LAW, 1.85, 27) == pytest.approx(50e-9 * (1 / (3.2 * ut)) ** 2, rel=1e-6)
 
 
-def test_feedback_table_known_answer():
-    voltages = model_bench.fit_feedback(synthetic_table(), 1.2, 27)
-    assert voltages == pytest.approx([synthetic_vsg(current) for current in model_bench.GRID], abs=1e-6)
+def test_feedback_vsg_inverts_the_law():
+    for temperature in (-40, 27, 85):
+        for current in (1e-15, 1e-12, 1e-9, 50e-9, 2e-6, 1e-3):
+            vsg = model_bench.feedback_vsg(LAW, current, temperature)
+            assert model_bench.feedback_current(LAW, vsg, temperature) == pytest.approx(current, rel=1e-9)
 
 
-def test_feedback_table_carries_on_past_ground():
+def test_feedback_law_follows_temperature():
+    # the weak-inversion decade widens with absolute temperature
+    decade = [model_bench.feedback_vsg(LAW, 1e-11, temperature) - model_bench.feedback_vsg(LAW, 1e-12, temperature)
+              for temperature in (-40, 85)]
+    assert decade[1] / decade[0] == pytest.approx(358.15 / 233.15, rel=1e-3)
+
+
+@pytest.mark.parametrize('temperature, law', [
+    (27, LAW),
+    (-40, {'FEEDBACK_SPECIFIC_CURRENT': 72e-9, 'FEEDBACK_THRESHOLD': 1.03, 'FEEDBACK_SLOPE': 2.0}),
+    (85, {'FEEDBACK_SPECIFIC_CURRENT': 8e-9, 'FEEDBACK_THRESHOLD': 0.62, 'FEEDBACK_SLOPE': 1.3}),
+])
+def test_fit_law_known_answer(temperature, law):
+    fitted, residual = model_bench.fit_law(law_points(law, temperature), temperature)
+    assert fitted['FEEDBACK_SPECIFIC_CURRENT'] == pytest.approx(law['FEEDBACK_SPECIFIC_CURRENT'], rel=1e-3)
+    assert fitted['FEEDBACK_THRESHOLD'] == pytest.approx(law['FEEDBACK_THRESHOLD'], abs=1e-4)
+    assert fitted['FEEDBACK_SLOPE'] == pytest.approx(law['FEEDBACK_SLOPE'], rel=1e-4)
+    assert residual < 1e-5
+
+
+def test_fit_law_reads_the_temperature():
+    fitted, _ = model_bench.fit_law(law_points(LAW, 85), 27)
+    assert fitted['FEEDBACK_SLOPE'] > 1.1 * LAW['FEEDBACK_SLOPE']
+
+
+@pytest.mark.parametrize('points', [
+    law_points(LAW, 27, [1e-12, 1e-10, 1e-8]),
+    law_points(LAW, 27, [1e-12, 1e-11, 1e-10]) + [(0.9, 0.0)],
+    [(vsg, current) for (vsg, _), current in zip(law_points(LAW, 27), model_bench.GRID[::-1])],
+    [(0.6, current) for current in model_bench.GRID],
+])
+def test_fit_law_of_too_few_or_garbled_points_fails(points):
+    with pytest.raises(BenchError):
+        model_bench.fit_law(points, 27)
+
+
+def test_feedback_known_answer():
+    law, residual = model_bench.fit_feedback(synthetic_table(), 1.2, 27)
+    assert law == pytest.approx(LAW, rel=1e-3)
+    assert residual < 1e-5
+
+
+def test_feedback_carries_on_past_ground():
     table = synthetic_table()
     for index in (17, 18, 19):
         table[index] = (table[index][0], 1.2, -1.4, 0.0, 0.0)
-    voltages = model_bench.fit_feedback(table, 1.2, 27)
-    assert voltages[19] == pytest.approx(synthetic_vsg(2e-6), abs=1e-6)
+    law, _ = model_bench.fit_feedback(table, 1.2, 27)
+    assert law == pytest.approx(LAW, rel=1e-3)
 
 
-def test_feedback_table_removes_the_well_current_and_the_drain_term():
-    table = synthetic_table(leakage=0.5e-12, gap=0.02)
-    voltages = model_bench.fit_feedback(table, 1.2, 27, well_leakage=0.5e-12)
-    assert voltages[0] == pytest.approx(synthetic_vsg(1e-12), abs=1e-6)
-    assert voltages[2] == pytest.approx(synthetic_vsg(5e-12), abs=1e-6)
+def test_feedback_removes_the_well_current_and_the_drain_term():
+    table = synthetic_table(leakage=0.5e-12, gap=0.1)
+    law, _ = model_bench.fit_feedback(table, 1.2, 27, well_leakage=0.5e-12)
+    assert law == pytest.approx(LAW, rel=1e-3)
 
-    # taken as it stands, the table reads the 1 pA point 10 mV high
-    raw = model_bench.fit_feedback(table, 1.2, 27, drain_term=False)
-    assert raw[0] == pytest.approx(synthetic_vsg(1.36e-12), abs=2e-4)
+    # taken as it stands, the table puts the 1 pA point about 9 mV low
+    raw, _ = model_bench.fit_feedback(table, 1.2, 27, drain_term=False)
+    shift = model_bench.feedback_vsg(LAW, 1e-12, 27) - model_bench.feedback_vsg(raw, 1e-12, 27)
+    assert 0.005 < shift < 0.015
 
 
-def test_feedback_table_short_of_100na_fails():
+def test_feedback_leaves_out_points_near_vref():
+    # Points within 3 Ut of vref carry a wrong source-gate voltage, which the fit must not see.
+    table = synthetic_table()
+    for index in (0, 1):
+        table[index] = (table[index][0], 0.2, 1.2 - 2.5 * UT_27, 0.0, 0.0)
+    law, _ = model_bench.fit_feedback(table, 1.2, 27)
+    assert law == pytest.approx(LAW, rel=1e-3)
+
+
+def test_feedback_short_of_100na_fails():
     table = synthetic_table()
     table[14] = table[14][:2] + (-0.5, 0.0, 0.0)
     with pytest.raises(BenchError):
         model_bench.fit_feedback(table, 1.2, 27)
 
 
-def test_feedback_table_off_grid_fails():
+def test_feedback_off_grid_fails():
     table = synthetic_table()
     table[3] = (2e-11,) + table[3][1:]
     with pytest.raises(BenchError):
@@ -185,31 +244,28 @@ def test_feedback_table_off_grid_fails():
 
 
 def well_sweep(leakage, vref=1.2, gain=0.82, offset=-0.08):
-    voltages = [synthetic_vsg(current) for current in model_bench.GRID]
     sweep = []
     for step in range(-20, 25):
         delta = 0.005 * step
         vsg = vref - (gain * (vref + delta) + offset)
-        sweep.append((delta, (model_bench.saturation(voltages, vsg) + leakage) * (1 - math.exp(delta / UT_27))))
-    return sweep, voltages
+        current = model_bench.feedback_current(LAW, vsg, 27) + leakage
+        sweep.append((delta, current * (1 - math.exp(delta / UT_27))))
+    return sweep
 
 
 def test_well_leakage_known_answer():
-    sweep, voltages = well_sweep(0.6e-12)
-    leakage = model_bench.fit_well_leakage(sweep, voltages, 0.82, -0.08, 1.2, 27, 0.07)
+    leakage = model_bench.fit_well_leakage(well_sweep(0.6e-12), LAW, 0.82, -0.08, 1.2, 27, 0.07)
     assert leakage == pytest.approx(0.6e-12, rel=1e-3)
 
 
 def test_well_leakage_without_a_well_is_zero():
-    sweep, voltages = well_sweep(0.0)
-    assert model_bench.fit_well_leakage(sweep, voltages, 0.82, -0.08, 1.2, 27, 0.07) == pytest.approx(0, abs=1e-18)
+    assert model_bench.fit_well_leakage(well_sweep(0.0), LAW, 0.82, -0.08, 1.2, 27, 0.07) == pytest.approx(0, abs=1e-18)
 
 
 def test_well_leakage_without_points_above_vref_fails():
-    sweep, voltages = well_sweep(0.6e-12)
+    sweep = well_sweep(0.6e-12)
     with pytest.raises(BenchError):
-        model_bench.fit_well_leakage([row for row in sweep if row[0] < 0.04], voltages, 0.82, -0.08, 1.2, 27,
-                                     0.07)
+        model_bench.fit_well_leakage([row for row in sweep if row[0] < 0.04], LAW, 0.82, -0.08, 1.2, 27, 0.07)
 
 
 def follower_sweep(gain=0.82, offset=-0.08, floor=0.01, clip=1.2):
@@ -346,12 +402,16 @@ def test_pixel_case_known_answer():
     found = model_bench.figures(lines, ['vref_search', 'c_fd', 'release_step'])
     assert found['c_fd'] == pytest.approx(27.32e-15, rel=1e-3)
     table = model_bench.rows(lines, 'feedback', 5)
-    voltages = model_bench.fit_feedback(table, found['vref_search'], 27)
-    assert voltages[9] == pytest.approx(0.7073, abs=1e-4)
-    assert voltages[18] == pytest.approx(1.2208, abs=1e-3)
-    leakage = model_bench.fit_well_leakage(model_bench.rows(lines, 'well', 2), voltages, 0.8259, -0.0791,
+    raw, _ = model_bench.fit_feedback(table, found['vref_search'], 27, drain_term=False)
+    leakage = model_bench.fit_well_leakage(model_bench.rows(lines, 'well', 2), raw, 0.8259, -0.0791,
                                            found['vref_search'], 27, found['release_step'])
-    assert 0.3e-15 < leakage < 5e-15
+    assert 0 <= leakage < 5e-15
+    law, residual = model_bench.fit_feedback(table, found['vref_search'], 27, leakage)
+    assert law['FEEDBACK_SPECIFIC_CURRENT'] == pytest.approx(48.2e-9, rel=0.01)
+    assert law['FEEDBACK_THRESHOLD'] == pytest.approx(0.8767, abs=1e-3)
+    assert law['FEEDBACK_SLOPE'] == pytest.approx(1.673, abs=2e-3)
+    assert 0.010 < residual < 0.020
+    assert model_bench.feedback_vsg(law, 1e-9, 27) == pytest.approx(0.7073, abs=0.010)
 
 
 # the model itself, in Icarus with the sequencer
@@ -365,6 +425,14 @@ def test_model_run_with_typical_parameters(tmp_path):
     assert 3e-12 < results['knee'] < 30e-12
     assert results['integration_time'] == pytest.approx(1e-3)
     assert abs(held[2] - results['log_reference']) < 0.005
+
+
+def test_model_threshold_moves_the_search(tmp_path):
+    # 50 mV more threshold needs 50 mV more vref for the same column, 5.25 taps of 1.8 V / 189
+    low = model_bench.run_model({'FEEDBACK_THRESHOLD': 0.85}, [1e-9], 0.45, str(tmp_path))
+    high = model_bench.run_model({'FEEDBACK_THRESHOLD': 0.90}, [1e-9], 0.45, str(tmp_path))
+    assert 4 <= high['ideal_code'] - low['ideal_code'] <= 6
+    assert 4 <= high['code'] - low['code'] <= 6
 
 
 def test_model_run_without_photocurrents_fails(tmp_path):

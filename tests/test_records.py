@@ -26,12 +26,14 @@ def run_lines(currents, held, knee='9.41285', code='27', ideal='27'):
 
 
 def synthetic_parameters(vsg_1n=0.70):
-    """A pixel whose feedback needs vsg_1n at 1 nA and 80 mV a decade, unity follower, no offsets."""
+    """A pixel whose feedback needs vsg_1n at 1 nA and 80 mV a decade, unity follower, no offsets. Its specific
+    current of 1 A keeps the law in weak inversion, within 10 uV of a straight decade to 10 nA."""
     parameters = {'SUPPLY': 1.8, 'BUFFER_OFFSET': 0.0, 'FOLLOWER_GAIN': 1.0, 'FOLLOWER_OFFSET': 0.0,
                   'COL_GAIN': 1.0, 'COL_OFFSET': 0.0, 'COL_FLOOR': 0.0, 'COL_CLIP': 1.2,
                   'OUT_LOW': 0.005, 'OUT_HIGH': 1.8, 'TEMPERATURE': 27.0}
-    for index, current in enumerate(model_bench.GRID):
-        parameters[model_bench.grid_name(index)] = vsg_1n + 0.08 * math.log10(current / 1e-9)
+    slope = 0.08 / (model_bench.thermal_voltage(27.0) * math.log(10))
+    parameters.update({'FEEDBACK_SPECIFIC_CURRENT': 1.0, 'FEEDBACK_SLOPE': slope,
+                       'FEEDBACK_THRESHOLD': vsg_1n - slope * model_bench.inversion_voltage(1e-9, 1.0, 27.0)})
     return parameters
 
 
@@ -162,17 +164,25 @@ def test_transfer_figures_known_answer():
 def test_settled_reference_column_known_answer():
     parameters = synthetic_parameters()
     assert records.dac_vref(parameters, 27) == pytest.approx(1.8 * 121.5 / 189)
-    assert records.settled_reference_column(parameters, 27) == pytest.approx(1.8 * 121.5 / 189 - 0.70)
-    assert records.settled_reference_column(parameters, 27, 1e-8) == pytest.approx(1.8 * 121.5 / 189 - 0.78)
+    assert records.settled_reference_column(parameters, 27) == pytest.approx(1.8 * 121.5 / 189 - 0.70, abs=1e-9)
+    assert records.settled_reference_column(parameters, 27, 1e-8) == pytest.approx(1.8 * 121.5 / 189 - 0.78, abs=1e-5)
     assert records.settled_reference_column(parameters, 27, 3e-9) == pytest.approx(
-        1.8 * 121.5 / 189 - 0.70 - 0.08 * math.log10(3))
+        1.8 * 121.5 / 189 - 0.70 - 0.08 * math.log10(3), abs=1e-5)
+
+
+def test_settled_vsg_follows_the_law():
+    # at the specific current the law gives V_t + 2 n Ut ln(e - 1)
+    parameters = dict(synthetic_parameters(), FEEDBACK_SPECIFIC_CURRENT=50e-9, FEEDBACK_THRESHOLD=0.85,
+                      FEEDBACK_SLOPE=1.6, TEMPERATURE=85.0)
+    expected = 0.85 + 2 * 1.6 * model_bench.thermal_voltage(85.0) * math.log(math.e - 1)
+    assert records.settled_vsg(parameters, 50e-9) == pytest.approx(expected, abs=1e-9)
 
 
 def test_settled_reference_column_follows_gain_and_clip():
     parameters = dict(synthetic_parameters(), FOLLOWER_GAIN=0.8, FOLLOWER_OFFSET=-0.08, COL_GAIN=0.8,
                       COL_OFFSET=-0.08)
     vref = records.dac_vref(parameters, 27)
-    assert records.settled_reference_column(parameters, 27) == pytest.approx(vref - 0.70)
+    assert records.settled_reference_column(parameters, 27) == pytest.approx(vref - 0.70, abs=1e-9)
     assert records.settled_reference_column(dict(parameters, COL_CLIP=0.3), 27) == 0.3
 
 
@@ -187,9 +197,10 @@ def test_ideal_code_known_answer():
     assert records.ideal_code(synthetic_parameters(1.2), 0.45) == 63
 
 
-def test_missing_parameter_fails():
+@pytest.mark.parametrize('name', ['FOLLOWER_GAIN', 'FEEDBACK_THRESHOLD', 'FEEDBACK_SLOPE', 'TEMPERATURE'])
+def test_missing_parameter_fails(name):
     parameters = synthetic_parameters()
-    del parameters['FOLLOWER_GAIN']
+    del parameters[name]
     with pytest.raises(RecordError):
         records.settled_reference_column(parameters, 27)
 

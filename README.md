@@ -24,6 +24,71 @@ double-sampling amplifier of gain one reads the column for the column-parallel A
   vref (both pixels) <-- [vref_buffer] <-- [dac] <-------- code[5:0] -----------+
 ```
 
+## Results
+
+Every figure below comes from the `.ci/run` that was made on a clean clone of commit 3dc1b26 with an empty
+HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
+every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and
+capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply
+corner, and the mismatch rows over 30 samples at tt. Each of the three configurations ended SIGNOFF PASS, and the
+whole `.ci/run` took 23 min 24 s on 8 cores. The datasheet (doc/datasheet.rst) lists every row at each corner
+with its limit and margin, from the same run.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typical, function | column.span_mv | at least 300 mV | 729.7 | 734.4 | 686.5 |
+| monotonic | transfer.min_step_mv | at least 5 mV | 28.2 | 27.8 | 15.0 |
+| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 30.1 | | |
+| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.36 | 1.76 | 6.16 |
+| calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.41 | | |
+| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 624 | 614 | 634 |
+| power | column.power_uw | at most 120 uW at tt | 66.6 | | |
+| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 10.1 | | |
+| amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 84.6 | 89.2 | 83.2 |
+| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 56.0 | 53.8 | 58.3 |
+| model_agreement | model.error_mv | at most 20 mV | 2.50 | 1.70 | 6.60 |
+| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 22122, 0 | | |
+| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | at least 0 ns | 2498.5, 0.169 | | |
+| flow_route | flow.route_violations | 0 | 0 | | |
+| search_powerup, search_blanking | column code less the ideal code | at most 1 LSB | 0, 0 | 0, 0 | 0, 0 |
+| select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330.1 | 97.2 | 525.1 |
+| vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.25 | 0.20 | 0.40 |
+| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.43 | -1.28 | -1.43 |
+| reset_drop | vref_load.reset_drop_mv | at most 10 mV | 3.21 | 3.10 | 3.12 |
+| bright_search | vref_load.bright_search_error_lsb | at most 1 LSB | 0 | 0 | 0 |
+| vref_stability | vref_loop.phase_margin_deg | at least 60 deg | 83.2 | 87.7 | 80.9 |
+| vref_tracking | calibration.vref_tracking_mv | at most 10 mV | 0.25 | 0.25 | 0.43 |
+| reference_mismatch | calibration.ref_error_mv, each of 30 samples | at most 30 mV | 24.5 at worst | | |
+| log_reference | log_reference.error_mv | at most 10 mV | 1.47 | 1.38 | 1.49 |
+| log_reference_mismatch (stretch) | log_reference.error_signed_mv, sigma of 30 samples | at most 17 mV | 14.5 | | |
+| log_slope (stretch) | transfer.slope_1n_10n_mv | 65 to 100 mV | 130.1 | 110.2 | 134.9 |
+| model_sensitivity | model_alone.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 29.6 | | |
+
+The stretch row log_slope is not met: the feedback transistor stays near threshold, because a device in weak
+inversion spreads its 1 nA source-gate voltage over the corners by more than the window between the lowest DAC
+tap at ff_hot and the select clip at ss_cold (see doc/design_review.rst, R18 and R27). It gates nothing. The
+figures that no row gates (slopes, knee, log reference and its hold, blanking deviation, power at the other
+corners, the CPU time of each bench) are in the datasheet. The whole-column run at tt below shows the power-up
+search, the log reference frame and its hold, the 1 pA frame, the blanking search and the 100 nA frame (`make
+column`).
+
+![whole column at tt](doc/column_transient.png)
+
+The crossings of the specification's ranges were run once outside CI with each block's shortest bench
+(doc/crossings.rst), and the model's transfer record covers them too (doc/record_transfer.rst). The design's
+failures and their fixes are in doc/design_notes.rst, and the review's findings with the runs that cover them in
+doc/design_review.rst.
+
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, were caught in that run: the
+select drawn without its deep n-well (select_clip_margin), one C1 unit wired to C2's plate (LVS of cds_amp), the
+follower drawn 11 um wide in the schematic and the layout (model_sensitivity, on the model's C_FD), and az held
+one clock too long, so that the autozero opens after the reset is released (logic_bench).
+
+`signoff/pending` is empty. signoff runs only the benches that a row reads, so the block benches `cds_amp_step`
+(in the column's configuration), `comparator_decision` (except inside the model bench), `dac_codes`,
+`logic_cosim` and `vref_tracking` did not run in CI.
+
 ## Blocks
 
 | cell | source | contents |
@@ -148,71 +213,6 @@ column's configuration simulates both extracted netlists in every bench. The pic
 ![pixel layout](doc/pixel_layout.png)
 
 ![cds_amp layout](doc/cds_amp_layout.png)
-
-## Results
-
-Every figure below comes from the `.ci/run` that was made on a clean clone of commit 3dc1b26 with an empty
-HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
-every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and
-capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply
-corner, and the mismatch rows over 30 samples at tt. Each of the three configurations ended SIGNOFF PASS, and the
-whole `.ci/run` took 23 min 24 s on 8 cores. The datasheet (doc/datasheet.rst) lists every row at each corner
-with its limit and margin, from the same run.
-
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_typical, function | column.span_mv | at least 300 mV | 729.7 | 734.4 | 686.5 |
-| monotonic | transfer.min_step_mv | at least 5 mV | 28.2 | 27.8 | 15.0 |
-| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 30.1 | | |
-| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.36 | 1.76 | 6.16 |
-| calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.41 | | |
-| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 624 | 614 | 634 |
-| power | column.power_uw | at most 120 uW at tt | 66.6 | | |
-| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 10.1 | | |
-| amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 84.6 | 89.2 | 83.2 |
-| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 56.0 | 53.8 | 58.3 |
-| model_agreement | model.error_mv | at most 20 mV | 2.50 | 1.70 | 6.60 |
-| logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 22122, 0 | | |
-| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | at least 0 ns | 2498.5, 0.169 | | |
-| flow_route | flow.route_violations | 0 | 0 | | |
-| search_powerup, search_blanking | column code less the ideal code | at most 1 LSB | 0, 0 | 0, 0 | 0, 0 |
-| select_clip_margin | pixel_levels.clip_margin_mv | at least 50 mV | 330.1 | 97.2 | 525.1 |
-| vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.25 | 0.20 | 0.40 |
-| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.43 | -1.28 | -1.43 |
-| reset_drop | vref_load.reset_drop_mv | at most 10 mV | 3.21 | 3.10 | 3.12 |
-| bright_search | vref_load.bright_search_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| vref_stability | vref_loop.phase_margin_deg | at least 60 deg | 83.2 | 87.7 | 80.9 |
-| vref_tracking | calibration.vref_tracking_mv | at most 10 mV | 0.25 | 0.25 | 0.43 |
-| reference_mismatch | calibration.ref_error_mv, each of 30 samples | at most 30 mV | 24.5 at worst | | |
-| log_reference | log_reference.error_mv | at most 10 mV | 1.47 | 1.38 | 1.49 |
-| log_reference_mismatch (stretch) | log_reference.error_signed_mv, sigma of 30 samples | at most 17 mV | 14.5 | | |
-| log_slope (stretch) | transfer.slope_1n_10n_mv | 65 to 100 mV | 130.1 | 110.2 | 134.9 |
-| model_sensitivity | model_alone.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 29.6 | | |
-
-The stretch row log_slope is not met: the feedback transistor stays near threshold, because a device in weak
-inversion spreads its 1 nA source-gate voltage over the corners by more than the window between the lowest DAC
-tap at ff_hot and the select clip at ss_cold (see doc/design_review.rst, R18 and R27). It gates nothing. The
-figures that no row gates (slopes, knee, log reference and its hold, blanking deviation, power at the other
-corners, the CPU time of each bench) are in the datasheet. The whole-column run at tt below shows the power-up
-search, the log reference frame and its hold, the 1 pA frame, the blanking search and the 100 nA frame (`make
-column`).
-
-![whole column at tt](doc/column_transient.png)
-
-The crossings of the specification's ranges were run once outside CI with each block's shortest bench
-(doc/crossings.rst), and the model's transfer record covers them too (doc/record_transfer.rst). The design's
-failures and their fixes are in doc/design_notes.rst, and the review's findings with the runs that cover them in
-doc/design_review.rst.
-
-Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, were caught in that run: the
-select drawn without its deep n-well (select_clip_margin), one C1 unit wired to C2's plate (LVS of cds_amp), the
-follower drawn 11 um wide in the schematic and the layout (model_sensitivity, on the model's C_FD), and az held
-one clock too long, so that the autozero opens after the reset is released (logic_bench).
-
-`signoff/pending` is empty. signoff runs only the benches that a row reads, so the block benches `cds_amp_step`
-(in the column's configuration), `comparator_decision` (except inside the model bench), `dac_codes`,
-`logic_cosim` and `vref_tracking` did not run in CI.
 
 ## Real-number model
 

@@ -695,8 +695,8 @@ C {devices/lab_pin.sym} 420 -1430 0 1 {name=lpre5 lab=vdd}
 C {devices/lab_pin.sym} 380 -1400 0 0 {name=lpre6 lab=bias}
 C {devices/lab_pin.sym} 420 -1370 0 1 {name=lpre7 lab=pre_tail}
 C {devices/lab_pin.sym} 420 -1400 0 1 {name=lpre8 lab=vdd}
-T {twice the diode, 2 uA for the preamplifier} 440 -1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1400 0 0 {name=Mpre_p
+T {twice the diode; about 1.5 uA, as the pair leaves it 0.16 V at 1.71 V and -40 C} 440 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -1400 0 0 {name=Mpre_p[2:0]
 W=4
 L=1
 nf=1
@@ -707,15 +707,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -1430 0 1 {name=lpre9 lab=pre_tail}
 C {devices/lab_pin.sym} 780 -1400 0 0 {name=lpre10 lab=inp}
 C {devices/lab_pin.sym} 820 -1370 0 1 {name=lpre11 lab=pre_a}
 C {devices/lab_pin.sym} 820 -1400 0 1 {name=lpre12 lab=pre_tail}
-T {lvt with the body on the tail leaves the tail in saturation at 1.71 V and -40 C; 4 um2 for matching} 840 -1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=Mpre_n
+T {three 4 um by 1 um units a side, 12 um2 for about 2.4 mV sigma; pfet_01v8 has half the mismatch of lvt for the area} 840 -1460 0 0 0.2 0.2 {}
+T {a larger pair loads col enough that its step response at ss_cold passes the first cut's kickback} 840 -1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1400 0 0 {name=Mpre_n[2:0]
 W=4
 L=1
 nf=1
@@ -726,7 +727,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -1430 0 1 {name=lpre13 lab=pre_tail}
@@ -734,22 +735,31 @@ C {devices/lab_pin.sym} 1180 -1400 0 0 {name=lpre14 lab=inn}
 C {devices/lab_pin.sym} 1220 -1370 0 1 {name=lpre15 lab=pre_b}
 C {devices/lab_pin.sym} 1220 -1400 0 1 {name=lpre16 lab=pre_tail}
 T {matched to Mpre_p} 1240 -1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -1400 0 0 {name=Rload_a[2:0]
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -1400 0 0 {name=Rload_a[7:0]
 L=49.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1600 -1430 0 1 {name=lpre17 lab=pre_a,load_a[1:0]}
-C {devices/lab_pin.sym} 1600 -1370 0 1 {name=lpre18 lab=load_a[1:0],vss}
+C {devices/lab_pin.sym} 1600 -1430 0 1 {name=lpre17 lab=pre_a,load_a[6:0]}
+C {devices/lab_pin.sym} 1600 -1370 0 1 {name=lpre18 lab=load_a[6:0],vss}
 C {devices/lab_pin.sym} 1580 -1400 0 0 {name=lpre19 lab=vss}
-T {three 50 kohm units from each output to vss: a gain near 4 and outputs near 0.15 V, where the latch pair has its full drive} 1640 -1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1400 0 0 {name=Rload_b[2:0]
+T {eight 50 kohm units from each output to vss: outputs near 0.31 V and a gain of 4.3 to 6.7 over the corners, which divides the latch offset} 1640 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -1400 0 0 {name=Rload_b[7:0]
 L=49.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2000 -1430 0 1 {name=lpre20 lab=pre_b,load_b[1:0]}
-C {devices/lab_pin.sym} 2000 -1370 0 1 {name=lpre21 lab=load_b[1:0],vss}
+C {devices/lab_pin.sym} 2000 -1430 0 1 {name=lpre20 lab=pre_b,load_b[6:0]}
+C {devices/lab_pin.sym} 2000 -1370 0 1 {name=lpre21 lab=load_b[6:0],vss}
 C {devices/lab_pin.sym} 1980 -1400 0 0 {name=lpre22 lab=vss}
 T {matched to Rload_a} 2040 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1400 0 0 {name=Ckick_a model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -1430 0 0 {name=lpre23 sig_type=std_logic lab=pre_a}
+C {devices/lab_pin.sym} 2400 -1370 0 0 {name=lpre24 sig_type=std_logic lab=vss}
+T {125 fF holds the output against the latch's clock edges, which the wider pair would pass on to col} 2460 -1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -1400 0 0 {name=Ckick_b model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -1430 0 0 {name=lpre25 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 2800 -1370 0 0 {name=lpre26 sig_type=std_logic lab=vss}
+T {matched to Ckick_a} 2860 -1460 0 0 0.2 0.2 {}
+T {offset is cut by pair area and gain rather than stored, because storage would need a phase of its own from the logic and more switches on col} 800 -1600 0 0 0.2 0.2 {}
 T {the preamplifier inverts, so the output from inp drives the latch input on the inn side} 800 -1550 0 0 0.2 0.2 {}

@@ -714,7 +714,7 @@ C {devices/lab_pin.sym} 820 -1430 0 1 {name=lpre9 lab=pre_tail}
 C {devices/lab_pin.sym} 780 -1400 0 0 {name=lpre10 lab=inp}
 C {devices/lab_pin.sym} 820 -1370 0 1 {name=lpre11 lab=pre_a}
 C {devices/lab_pin.sym} 820 -1400 0 1 {name=lpre12 lab=pre_tail}
-T {three 4 um by 1 um units a side, 12 um2 for about 2.4 mV sigma; pfet_01v8 has half the mismatch of lvt for the area} 840 -1460 0 0 0.2 0.2 {}
+T {three 4 um by 1 um units a side, 12 um2 for 2.5 to 2.6 mV sigma; pfet_01v8 has half the mismatch of lvt for the area} 840 -1460 0 0 0.2 0.2 {}
 T {a larger pair loads col enough that its step response at ss_cold passes the first cut's kickback} 840 -1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -1400 0 0 {name=Mpre_n[2:0]
 W=4

@@ -282,3 +282,20 @@ Whole CI run over 30 minutes
    clock's edges are 500 ns (16% less CPU time a frame than 5 ns edges, same figures), and the planted
    follower fault is judged by a bench that fits and runs the model without the transfer deck (55 s against
    700 s at tt). The next clean-clone run, on commit 3dc1b26, took 23 min 24 s with the same figures.
+
+Compensation device too large for the sensitivity
+   A pfet_01v8 of half the reset width with both ends on FD, driven in antiphase one stage after the reset
+   gate, read 0 mV of release step in a pixel bench at ngspice's default reltol, but that bench stepped over
+   the row driver's 0.2 ns edge. Resolved in the column, it over-compensated by 9 to 15 mV, because only about
+   40% of the reset channel reaches FD. At 2.0 um the step was -1.6 to +3.4 mV, but FD gained 5 fF of gate and
+   junction and the extracted netlist 2.2 fF more, since Magic gives a device with both ends on one node that
+   node's whole diffusion as source area. The transfer bench then read 24.0 mV/pA at tt. The reset gate now
+   rises in 2 to 6 ns through a 5 um long pull-up in row_driver, which leaves 41 to 44 mV on FD at every
+   corner, and a metal-1 line beside the FD bar, driven in antiphase, takes it back through 0.67 fF of drawn
+   coupling. The extracted pixel reads a release step of 0.6 to 2.9 mV and a dark drift of 1.1 mV or less at
+   tt, ss_cold and ff_hot (dark bench, nominal), and FD holds 26.2 fF against 27.3 before.
+
+Release charge misplaced at the default reltol
+   A bench of the pixel alone with the row driver read release steps that moved by up to 15 mV with the
+   time step, because the driver's sub-nanosecond edge fell inside one step. The pixel level benches set
+   reltol to 1e-4, which agreed with a column run whose steps resolved the edge within 0.5 mV.

@@ -1,6 +1,6 @@
 pixel cell levels under reset and select clip, with ideal row and column drives
-* the default reltol steps over the row driver's sub-nanosecond release edge and misplaces the
-* reset's charge on fd by up to 15 mV, so this bench tightens it
+* at the default reltol a pixel bench stepped over the reset edge and misplaced the reset's charge
+* on fd by up to 15 mV, so this bench tightens it
 .option gmin=1e-15 chgtol=1e-16 reltol=1e-4
 
 vdd vdd 0 {vdd}

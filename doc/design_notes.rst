@@ -297,5 +297,5 @@ Compensation device too large for the sensitivity
 
 Release charge misplaced at the default reltol
    A bench of the pixel alone with the row driver read release steps that moved by up to 15 mV with the
-   time step, because the driver's sub-nanosecond edge fell inside one step. The pixel level benches set
+   time step, because the driver's 0.2 ns edge, before the long pull-up, fell inside one step. The pixel level benches set
    reltol to 1e-4, which agreed with a column run whose steps resolved the edge within 0.5 mV.

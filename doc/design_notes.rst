@@ -299,3 +299,16 @@ Release charge misplaced at the default reltol
    A bench of the pixel alone with the row driver read release steps that moved by up to 15 mV with the
    time step, because the driver's 0.2 ns edge, before the long pull-up, fell inside one step. The pixel level benches set
    reltol to 1e-4, which agreed with a column run whose steps resolved the edge within 0.5 mV.
+
+Comparator offset from the lvt preamplifier pair
+   The kit's pfet_01v8_lvt varies 10.89 mV um in threshold against 5.86 mV um for pfet_01v8, so the 4 um by
+   1 um lvt pair alone gave about 7.7 mV of the comparator's 7.9 mV offset sigma, and its gain was 1.6, not
+   4. The pair is now pfet_01v8, three 4 um by 1 um units a side, into eight 50 kohm units a side for a gain
+   of 4.3 to 6.7. The comparator_decision bench reads an offset sigma of 2.54 to 2.65 mV over 30 samples at
+   tt, ss_cold and ff_hot (schematic comparator).
+
+Kickback through a wider preamplifier pair
+   A 20 um2 pfet_01v8 pair alone raised the kickback to 6.0 mV at tt and 8.0 mV at ff_hot, because the
+   latch's clock edges swing the preamplifier outputs by -100 to +160 mV. A 125 fF cap_mim_m3_1 on each
+   output holds them, and the pair stays at 12 um2, because at ss_cold the column's lag behind the bench's
+   own input step grows with the pair's capacitance. Kickback is 0.79 to 1.16 mV.

@@ -45,14 +45,14 @@ set nmos {topc 0 botc 1 viagt 100}
 set vss_y 15.6
 
 # channel tracks and hop levels
-array set track {smp_n 4.2 out 7.0 d2 7.8 sum 8.6 vcm 9.4 c2f 10.6 az_p 11.4 n_tg 12.2 az_n 12.2}
+array set track {smp_n 4.2 out 7.0 d2 7.8 sum 8.6 vcm 9.4 c2f 10.6 az_p 11.4 smp_p 11.4 n_tg 12.2 az_n 12.2 smp_h 12.2}
 set hop_low 3.6
 set hop_mid 6.0
 set hop_high 12.8
 set jog_y 13.0
 
 # capacitor unit centres; the summing node comes down between columns 2 and 3, beside a shield
-for {set i 0} {$i < 6} {incr i} {set ux($i) [expr {-5.195 + 11.11 * $i}]}
+for {set i 0} {$i < 6} {incr i} {set ux($i) [expr {2.305 + 11.11 * $i}]}
 for {set j 0} {$j < 4} {incr j} {set uy($j) [expr {23.575 + 9.65 * $j}]}
 set sum_x [expr {$ux(3) - 5.015}]
 set shield_x [expr {$ux(2) + 5.375}]
@@ -61,14 +61,17 @@ set shield_x [expr {$ux(2) + 5.375}]
 set columns {
     S1 {MSP1 0.84 0.15} {MSN1 0.42 0.15} 1
     S2 {MSP2 0.84 0.15} {MSN2 0.42 0.15} 1
-    T1 {MINP 2 0.15} {MINN 1 0.15} 0
+    S3 {MSP3 0.84 0.15} {MSN3 0.42 0.15} 1
+    T1 {MINP 1 0.15} {MINN 0.5 0.15} 0
+    K1 {} {MCL 0.42 0.15} 0
+    T3 {MINP2 0.42 0.15} {MINN2 1 0.15} 0
     T2 {MOP 2 0.15} {MON 1 0.15} 0
     A4 {MDP2 0.84 0.15} {MDN2 0.42 1} -1
     A3 {MDP1 0.42 1} {MDN1 0.42 0.15} -1
     A2 {MAP2 0.84 0.15} {MAN2 0.42 0.15} -1
     A1 {MAP1 0.84 0.15} {MAN1 0.42 0.15} -1
     F1 {} {MFB 0.84 0.15} 0
-    F2 {} {MFD 0.42 0.15} 0
+    F2 {MFC 0.84 0.15} {MFD 0.42 0.15} 0
     F3 {} {MVC 1 0.15} 0
 }
 set index 0
@@ -103,7 +106,7 @@ foreach {column pdev ndev side} $columns {
 }
 
 # inverters: gate and drain straight across the channel, the drain jogging where the lengths differ
-foreach column {S1 S2 A4 A3 A2 A1} {
+foreach column {S1 S2 S3 A4 A3 A2 A1} {
     wire metal1 0.2 $x($column) $gate($column,p) $x($column) $gate($column,n)
     via $drain($column,p) $strip($column,p) 1
     via $drain($column,n) $strip($column,n) 1
@@ -112,34 +115,45 @@ foreach column {S1 S2 A4 A3 A2 A1} {
     wire metal2 0.26 $drain($column,n) $jog_y $drain($column,n) $strip($column,n)
 }
 
-# transmission gates: c1l leaves col at once and runs 1 um to its right, because their coupling
-# moves the held output when the column swings
-foreach column {T1 T2} {
+# transmission gates: col, mid and c1l each a column apart, so that a column swing reaches c1l
+# only through mid, which the clamp holds at vcm
+foreach column {T1 T3 T2} {
     foreach edge [list $left($column,p) $right($column,p)] {
         via $edge $strip($column,p) 1
         via $edge $strip($column,n) 1
     }
 }
-wire metal2 0.26 $left(T1,p) $strip(T1,p) $left(T1,p) $strip(T1,n)
-wire metal2 0.26 $left(T2,p) $strip(T2,p) $left(T2,p) $strip(T2,n)
-wire metal2 0.26 $right(T2,p) $strip(T2,p) $right(T2,p) $strip(T2,n)
-set c1l_x [expr {$right(T1,p) + 1.0}]
-wire metal2 0.26 $right(T1,p) $strip(T1,p) $c1l_x $strip(T1,p)
-wire metal2 0.26 $right(T1,n) $strip(T1,n) $c1l_x $strip(T1,n)
+foreach {column edge} [list T1 $left(T1,p) T3 $left(T3,p) T2 $left(T2,p) T2 $right(T2,p)] {
+    wire metal2 0.26 $edge $strip($column,p) $edge $strip($column,n)
+}
+set c1l_x [expr {$right(T3,p) + 1.0}]
+wire metal2 0.26 $right(T3,p) $strip(T3,p) $c1l_x $strip(T3,p)
+wire metal2 0.26 $right(T3,n) $strip(T3,n) $c1l_x $strip(T3,n)
+
+# mid joins the outer gate's strips through the clamp's column, away from col, because the
+# column swing that couples into mid is passed on to vcm by the clamp
+wire metal2 0.26 $right(T1,p) $strip(T1,p) $left(T3,p) $strip(T1,p)
+wire metal2 0.26 $right(T1,n) $strip(T1,n) $left(K1,n) $strip(T1,n)
+foreach {edge net_y} [list $left(K1,n) $strip(T1,p) $right(K1,n) $track(vcm)] {
+    via $edge $strip(K1,n) 1
+    wire metal2 0.26 $edge $strip(K1,n) $edge $net_y
+}
+via $right(K1,n) $track(vcm) 2
 
 # one-column hops from a drain to the next gate
-foreach {from to} {S1 S2 A1 A2 A2 A3 A3 A4} {
+foreach {from to} {S1 S2 S2 S3 A1 A2 A2 A3 A3 A4} {
     set hop [expr {$x($to) + ($x($from) > $x($to) ? 0.75 : -0.75)}]
     wire metal2 0.26 $drain($from,p) $hop_mid $hop $hop_mid
     via $hop $hop_mid 1
     wire metal1 0.2 $hop $hop_mid $x($to) $hop_mid
 }
-wire metal2 0.26 $drain(S2,p) $hop_high [expr {$x(T1) - 0.75}] $hop_high
 wire metal2 0.26 $drain(A4,p) $hop_low [expr {$x(T2) + 0.75}] $hop_low
 
 # gates of the transmission gates and of the summing node switches
 foreach {column kind y offset levels} [list \
-    T1 p $track(smp_n) -0.75 {1 2}   T1 n $hop_high -0.75 1 \
+    T1 p $track(smp_n) -0.75 {1 2}   T1 n $track(smp_p) -0.75 {1 2} \
+    T3 p $track(smp_n) -0.75 {1 2}   T3 n $track(smp_p) -0.75 {1 2} \
+    K1 n $track(smp_h) -0.75 {1 2} \
     T2 p $hop_low 0.75 1             T2 n $track(n_tg) 0.75 {1 2} \
     F1 n $track(az_p) -1 {1 2}       F2 n $track(az_n) -1 {1 2} \
     F3 n $track(az_p) -1 {1 2}] {
@@ -163,16 +177,26 @@ foreach {column strip_x} [list F1 $right(F1,n) F2 $left(F2,n) F2 $right(F2,n)] {
 wire metal2 0.26 $right(F1,n) $sum_y $right(F2,n) $sum_y
 via $sum_x $sum_y {2 3}
 
+# leakage twin above MFD, strips and gate on sum
+foreach strip_x [list $left(F2,p) $right(F2,p)] {
+    via $strip_x $strip(F2,p) 1
+    wire metal2 0.26 $strip_x $strip(F2,p) $strip_x $sum_y
+}
+via $x(F2) $gate(F2,p) 1
+rect metal2 [expr {$left(F2,p) - 0.13}] [expr {$gate(F2,p) - 0.18}] [expr {$right(F2,p) + 0.13}] [expr {$gate(F2,p) + 0.18}]
+
 # digital tracks
 foreach {net x1 x2} [list \
-    smp_n $drain(S1,p) [expr {$x(T1) - 0.75}] \
+    smp_n $drain(S1,p) [expr {$x(T3) - 0.75}] \
+    smp_p $drain(S2,p) [expr {$x(T3) - 0.75}] \
+    smp_h $drain(S3,p) [expr {$x(K1) - 0.75}] \
     n_tg [expr {$x(T2) + 0.75}] $drain(A3,p) \
     az_n $drain(A1,p) [expr {$x(F2) - 1}] \
     az_p $drain(A2,p) [expr {$x(F3) - 1}] \
     c2f $right(T2,p) $right(F3,n)] {
     wire metal3 0.4 $x1 $track($net) $x2 $track($net)
 }
-foreach {via_x net} [list $drain(S1,p) smp_n $drain(A3,p) n_tg $drain(A1,p) az_n $drain(A2,p) az_p \
+foreach {via_x net} [list $drain(S1,p) smp_n $drain(S2,p) smp_p $drain(S3,p) smp_h $drain(A3,p) n_tg $drain(A1,p) az_n $drain(A2,p) az_p \
         $right(T2,p) c2f $left(T2,p) out] {
     via $via_x $track($net) 2
 }
@@ -180,7 +204,7 @@ foreach {via_x net} [list $drain(S1,p) smp_n $drain(A3,p) n_tg $drain(A1,p) az_n
 # ota: input pair in its own well on the tail, mirror above it, bias and second stage to the right;
 # devices sharing a well sit 0.5 um apart because the guard ring contacts of abutted devices collide
 set n_y [expr {$vss_y - 5.26}]
-set x1 28.54
+set x1 36.04
 set x2 [expr {$x1 + 4.22}]
 set cx1 [expr {$x1 + 1.86}]
 set cx2 [expr {$x2 + 1.86}]
@@ -216,7 +240,8 @@ wire metal1 0.23 [expr {$cx1 - 1.01}] 5.795 [expr {$cx1 + 1.01}] 5.795
 wire metal1 0.23 [expr {$cx2 - 1.01}] 5.795 [expr {$cx2 + 1.01}] 5.795
 wire metal1 0.23 [expr {$c3 - 0.865}] $n_gate [expr {$c4 + 0.865}] $n_gate
 wire metal1 0.23 [expr {$c7 - 4.3}] $n_gate [expr {$c7 + 4.3}] $n_gate
-wire metal1 0.23 [expr {$cb - 0.865}] 4.795 [expr {$c7 + 4.3}] 4.795
+wire metal1 0.23 [expr {$cb - 0.865}] 4.795 [expr {$cb + 1.26}] 4.795
+wire metal1 0.23 [expr {$ct - 2.0}] 4.795 [expr {$c7 + 4.3}] 4.795
 rect metal1 [expr {$cb + 1.03}] 4.4 [expr {$cb + 1.26}] 4.91
 rect metal1 [expr {$cx1 - 0.115}] [expr {$n_gate - 0.115}] [expr {$cx1 + 0.115}] [expr {$n_y + 0.9}]
 
@@ -249,7 +274,7 @@ foreach {stub_x from net} [list [expr {$cx1 - 0.7}] 5.8 sum [expr {$cx2 + 0.7}] 
     wire metal1 0.26 $stub_x $from $stub_x $track($net)
     via $stub_x $track($net) {1 2}
 }
-foreach {net x1 x2} [list sum $sum_x [expr {$cx1 - 0.7}] vcm $left(F3,n) [expr {$cx2 + 0.7}] \
+foreach {net x1 x2} [list sum $sum_x [expr {$cx1 - 0.7}] vcm $right(K1,n) [expr {$cx2 + 0.7}] \
         d2 $cx2 [expr {$c7 - 3.435}] out $left(T2,p) [expr {$cc_x + 0.5}]] {
     wire metal3 0.4 $x1 $track($net) $x2 $track($net)
 }
@@ -265,15 +290,64 @@ via [expr {$rz + 11.0}] 17.5 {1 2 3}
 wire metal4 0.6 [expr {$rz + 11.0}] 17.5 [expr {$cc_x + 1.0}] 17.5
 device CC cap_mim_m3_1 $cc_x -3.2 w 30 l 30
 
+# bias filter above the miller capacitor: the mirror gates leave the diode for the bar on the
+# right, and ibias, the filtered bias and vdd come up between the ota and the capacitor
+# The filter's guard rings have no metal, so that the vdd line to the gates can cross them.
+set bias_x [expr {$ota_right + 0.3}]
+set ibias_x [expr {$ota_right + 0.8}]
+set supply_x [expr {$ota_right + 1.2}]
+set cf_x [expr {$ota_right + 3.0}]
+set cf_y 28.5
+set filter_x [expr {$cf_x + 1.5}]
+set filter_y 30.0
+set filter_left [expr {$filter_x + 0.57}]
+set filter_right [expr {$filter_x + 15.86}]
+for {set k 0} {$k < 4} {incr k} {
+    set fy($k) [expr {$filter_y + 2.4 * $k}]
+    device MR[expr {$k + 1}] nfet_01v8 $filter_x $fy($k) w 0.42 l 15 topc 0 botc 1
+    set fs($k) [expr {$fy($k) + 0.995}]
+    via $filter_left $fs($k) 1
+    via $filter_right $fs($k) 1
+}
+wire metal2 0.26 $filter_right $fs(0) $filter_right $fs(1)
+wire metal2 0.26 $filter_left $fs(1) $filter_left $fs(2)
+wire metal2 0.26 $filter_right $fs(2) $filter_right $fs(3)
+
+# ibias from the diode's bar on metal3, the filtered bias on metal2
+# Metal3 turns down before the ota's edge, because it must keep 1.34 um from the capacitors.
+set turn_x [expr {$ota_right - 0.1}]
+via $cb 4.795 {1 2}
+wire metal3 0.4 $cb 4.795 $turn_x 4.795
+via $turn_x 4.795 2
+wire metal2 0.26 $turn_x 4.795 $ibias_x 4.795
+wire metal2 0.26 $ibias_x 4.795 $ibias_x $fs(0)
+wire metal2 0.26 $ibias_x $fs(0) $filter_left $fs(0)
+via [expr {$c7 + 4.1}] 4.795 1
+wire metal2 0.26 [expr {$c7 + 4.1}] 4.795 [expr {$c7 + 4.1}] 5.6
+wire metal2 0.26 [expr {$c7 + 4.1}] 5.6 $bias_x 5.6
+wire metal2 0.26 $bias_x 5.6 $bias_x $fs(3)
+wire metal2 0.26 $bias_x $fs(3) $filter_left $fs(3)
+
+# filter gates on vdd, the capacitor's bottom plate on the filtered bias and its top plate on vdd
+set gate_x [expr {$filter_x + 7.8}]
+wire metal1 0.3 $supply_x -1.3 $supply_x [expr {$filter_y + 10.0}]
+wire metal1 0.3 $supply_x [expr {$filter_y - 0.5}] $gate_x [expr {$filter_y - 0.5}]
+wire metal1 0.3 $gate_x [expr {$filter_y - 0.5}] $gate_x [expr {$fy(3) + 0.51}]
+device CF cap_mim_m3_1 $cf_x $cf_y w 22 l 26
+via $bias_x $fs(3) 2
+wire metal3 0.4 $bias_x $fs(3) [expr {$cf_x + 0.5}] $fs(3)
+via $supply_x [expr {$filter_y + 10.0}] {1 2 3}
+wire metal4 0.6 $supply_x [expr {$filter_y + 10.0}] [expr {$cf_x + 1.0}] [expr {$filter_y + 10.0}]
+
 # supply rails; the vdd rail stays clear of the tail rings
 rect metal1 -2 [expr {$vss_y - 0.115}] $ota_right 16.3
 rect metal1 [expr {$rz - 12.5}] 16.3 [expr {$rz + 12.5}] 16.65
-rect metal1 -0.5 -1.3 $ota_right -0.6
-rect metal1 -0.5 -0.6 19.805 0.115
+rect metal1 -0.5 -1.3 [expr {$supply_x + 0.15}] -0.6
+rect metal1 -0.5 -0.6 [expr {$x(F2) + 1.055}] 0.115
 rect metal1 [expr {$cb - 1.715}] -0.6 $ota_right 0.115
 
-# the digital pmos wells are joined into one, which needs a tap of its own
-rect nwell -0.8 -0.265 19.805 3.575
+# the digital pmos wells and the leakage twin's are joined into one, which needs a tap of its own
+rect nwell -0.8 -0.265 [expr {$x(F2) + 1.055}] 3.575
 rect nsubdiff -0.455 0.395 -0.045 0.805
 rect nsubdiffcont -0.335 0.515 -0.165 0.685
 rect locali -0.335 0.435 -0.165 0.765
@@ -320,7 +394,7 @@ wire metal2 0.3 $c1l_x [expr {$uy(1) + 2}] [expr {$ux(4) + 3.75}] [expr {$uy(1) 
 wire metal2 0.3 $c1l_x [expr {$uy(2) + 2}] [expr {$ux(3) + 3.75}] [expr {$uy(2) + 2}]
 wire metal2 0.3 $c2f_x [expr {$uy(1) - 2}] [expr {$ux(3) + 3.75}] [expr {$uy(1) - 2}]
 wire metal2 0.3 $c2f_x [expr {$uy(2) - 2}] [expr {$ux(4) + 3.75}] [expr {$uy(2) - 2}]
-wire metal2 0.26 $c1l_x $strip(T1,p) $c1l_x [expr {$uy(2) + 2}]
+wire metal2 0.26 $c1l_x $strip(T3,p) $c1l_x [expr {$uy(2) + 2}]
 wire metal2 0.26 $c2f_x $strip(T2,n) $c2f_x [expr {$uy(1) - 2}]
 via $c2f_x [expr {$uy(1) - 2}] 1
 via $c2f_x [expr {$uy(2) - 2}] 1
@@ -336,14 +410,15 @@ via $sum_x $track(sum) 3
 
 # ports, then the inner nets that benches probe
 foreach {net layer label_x label_y} [list vdd metal1 10 -1.0 vss metal1 10 16.0 \
-        col metal2 $left(T1,p) 8.0 vcm metal3 30 $track(vcm) out metal3 40 $track(out) \
-        az metal1 $x(A1) 8.0 smp metal1 $x(S1) 8.0 ibias metal1 42 4.795] {
+        col metal2 $left(T1,p) 8.0 vcm metal3 [expr {$x(T2) + 1}] $track(vcm) out metal3 [expr {$cx1 + 2}] $track(out) \
+        az metal1 $x(A1) 8.0 smp metal1 $x(S1) 8.0 ibias metal1 [expr {$cb - 0.4}] 4.795] {
     box ${label_x}um ${label_y}um ${label_x}um ${label_y}um
     label $net c $layer
     port make
 }
-foreach {net layer label_x label_y} [list sum metal3 25 $track(sum) c1l metal2 $c1l_x 17.5 \
-        c2f metal2 $c2f_x 17.5 az_p metal3 18 $track(az_p) n_tg metal3 11 $track(n_tg)] {
+foreach {net layer label_x label_y} [list sum metal3 [expr {$sum_x + 1}] $track(sum) c1l metal2 $c1l_x 17.5 \
+        c2f metal2 $c2f_x 17.5 az_p metal3 [expr {$x(A2) + 1}] $track(az_p) \
+        n_tg metal3 [expr {$x(T2) + 1.5}] $track(n_tg) mid metal2 $left(T3,p) 8.0] {
     box ${label_x}um ${label_y}um ${label_x}um ${label_y}um
     label $net c $layer
 }

@@ -246,9 +246,9 @@ C {devices/lab_pin.sym} 480 -400 0 0 {name=l46 sig_type=std_logic lab=smp_n}
 C {devices/lab_pin.sym} 520 -430 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {2x nmos} 560 -420 0 0 0.2 0.2 {}
-T {column input gate} 500 -300 0 0 0.2 0.2 {}
+T {column input gate, outer half of a t switch} 500 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MINN
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -263,11 +263,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l49 sig_type=std_logic lab=col}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l50 sig_type=std_logic lab=smp_p}
-C {devices/lab_pin.sym} 520 -170 0 0 {name=l51 sig_type=std_logic lab=c1l}
+C {devices/lab_pin.sym} 520 -170 0 0 {name=l51 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {short L, passes col up to about 1 V} 560 -220 0 0 0.2 0.2 {}
+T {short L, passes col up to about 1 V; small, its strips face col} 560 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -80 0 0 {name=MINP
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -282,9 +282,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -50 0 0 {name=l53 sig_type=std_logic lab=col}
 C {devices/lab_pin.sym} 480 -80 0 0 {name=l54 sig_type=std_logic lab=smp_n}
-C {devices/lab_pin.sym} 520 -110 0 0 {name=l55 sig_type=std_logic lab=c1l}
+C {devices/lab_pin.sym} 520 -110 0 0 {name=l55 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 520 -80 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {2x nmos, passes col above 1 V at ss} 560 -100 0 0 0.2 0.2 {}
+T {2x nmos, passes col above 1 V at ss; col reaches vcm through its strips} 560 -100 0 0 0.2 0.2 {}
 T {autozero switch and half-size dummy} 1200 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -760 0 0 {name=MFB
 W=0.84
@@ -423,3 +423,121 @@ C {devices/lab_pin.sym} 1920 220 0 0 {name=l100 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l101 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1920 240 0 0 {name=l102 sig_type=std_logic lab=ibias}
 T {ota, 14 uA with its bias} 1940 290 0 0 0.2 0.2 {}
+T {inner half, c1l between the two} 500 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MINN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 170 0 0 {name=l201 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l202 sig_type=std_logic lab=smp_p}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l203 sig_type=std_logic lab=c1l}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {as MINN, so the charge left on c1l is unchanged} 560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 320 0 0 {name=MINP2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 350 0 0 {name=l205 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 480 320 0 0 {name=l206 sig_type=std_logic lab=smp_n}
+C {devices/lab_pin.sym} 520 290 0 0 {name=l207 sig_type=std_logic lab=c1l}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {minimum, its drain leakage in hold grows with the gate over c1l} 560 300 0 0 0.2 0.2 {}
+T {mid held at vcm while out holds} 500 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 520 0 0 {name=MCL
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 490 0 0 {name=l209 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 480 520 0 0 {name=l210 sig_type=std_logic lab=smp_h}
+C {devices/lab_pin.sym} 520 550 0 0 {name=l211 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 520 520 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {the inner gate then sees no more than vcm across it} 560 500 0 0 0.2 0.2 {}
+T {clamp gate, after smp_p} -200 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=MSN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 370 0 0 {name=l213 sig_type=std_logic lab=smp_h}
+C {devices/lab_pin.sym} -220 400 0 0 {name=l214 sig_type=std_logic lab=smp_p}
+C {devices/lab_pin.sym} -180 430 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 400 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {minimum} -140 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 520 0 0 {name=MSP3
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 550 0 0 {name=l217 sig_type=std_logic lab=smp_h}
+C {devices/lab_pin.sym} -220 520 0 0 {name=l218 sig_type=std_logic lab=smp_p}
+C {devices/lab_pin.sym} -180 490 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 520 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {rises only once MINN and MINN2 are off} -140 500 0 0 0.2 0.2 {}
+T {leakage twin of the summing node} 1200 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MFC
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l221 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l222 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l223 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l224 sig_type=std_logic lab=vdd}
+T {p+ on sum as large as the n+ of MFB and MFD, whose leakage it returns at 85 C} 1260 180 0 0 0.2 0.2 {}

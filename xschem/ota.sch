@@ -47,7 +47,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 -420 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 -420 0 0 {name=l6 sig_type=std_logic lab=bias_filtered}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {tail 4 uA, two copies of the bias unit} 60 -440 0 0 0.2 0.2 {}
@@ -66,7 +66,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l9 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 -280 0 0 {name=l10 sig_type=std_logic lab=bias_filtered}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {second half of the tail} 60 -300 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -110 0 0 {name=l13 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 -140 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 -140 0 0 {name=l14 sig_type=std_logic lab=bias_filtered}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -140 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {second stage 8 uA in four bias units, vsd sat under 0.2 V for 1.35 V swing} 60 -160 0 0 0.2 0.2 {}
@@ -104,7 +104,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 0 {name=l17 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=bias_filtered}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {second stage unit} 60 -20 0 0 0.2 0.2 {}
@@ -123,7 +123,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 170 0 0 {name=l21 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 140 0 0 {name=l22 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l22 sig_type=std_logic lab=bias_filtered}
 C {devices/lab_pin.sym} 20 110 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {second stage unit} 60 120 0 0 0.2 0.2 {}
@@ -142,7 +142,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 310 0 0 {name=l25 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -20 280 0 0 {name=l26 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -20 280 0 0 {name=l26 sig_type=std_logic lab=bias_filtered}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {second stage unit} 60 260 0 0 0.2 0.2 {}
@@ -353,3 +353,84 @@ C {devices/lab_pin.sym} 1200 110 0 0 {name=l71 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l72 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 1180 140 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {about 10 kOhm nulling, zero beyond the second pole} 1260 120 0 0 0.2 0.2 {}
+T {bias filter} 1800 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -560 0 0 {name=MR1
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -590 0 0 {name=l201 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1780 -560 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -530 0 0 {name=l203 sig_type=std_logic lab=filter1}
+C {devices/lab_pin.sym} 1820 -560 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {long channel at full gate drive, 0.23 to 0.44 MOhm over the corners} 1860 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -420 0 0 {name=MR2
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -450 0 0 {name=l205 sig_type=std_logic lab=filter1}
+C {devices/lab_pin.sym} 1780 -420 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -390 0 0 {name=l207 sig_type=std_logic lab=filter2}
+C {devices/lab_pin.sym} 1820 -420 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {second quarter of the filter resistance} 1860 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -280 0 0 {name=MR3
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -310 0 0 {name=l209 sig_type=std_logic lab=filter2}
+C {devices/lab_pin.sym} 1780 -280 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -250 0 0 {name=l211 sig_type=std_logic lab=filter3}
+C {devices/lab_pin.sym} 1820 -280 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {third quarter} 1860 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -140 0 0 {name=MR4
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l213 sig_type=std_logic lab=filter3}
+C {devices/lab_pin.sym} 1780 -140 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -110 0 0 {name=l215 sig_type=std_logic lab=bias_filtered}
+C {devices/lab_pin.sym} 1820 -140 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {last quarter} 1860 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 40 0 0 {name=CF model=cap_mim_m3_1 W=22 L=26 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 10 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l218 sig_type=std_logic lab=bias_filtered}
+T {1.1 pF to vdd, about 3 us with the chain, so a column step on the bias line stays off out} 1860 20 0 0 0.2 0.2 {}

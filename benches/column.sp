@@ -1,4 +1,4 @@
-whole column: power-up search, 1 pA frame, blanking search, 100 nA frame
+whole column: power-up search, 1 pA frame, blanking search, 100 nA frame, with the held output over each valid window
 .option gmin=1e-15 chgtol=1e-16
 .param tr=5n
 
@@ -14,7 +14,9 @@ ipd_ref pd_ref 0 1n
 .control
 set num_threads=1
 save v(out) v(xcolumn.col) v(xcolumn.vref) v(xcolumn.vcm) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cmp_clk) v(cmp_out) i(vdd) v(vdd)
-tran 2u 3070u
++ v(main_valid) v(reference_valid)
+* the run ends after the main window that follows the 100 nA frame
+tran 2u 3270u
 
 * searched codes, read at the dac inputs
 let half = 0.5*vecmax(v(vdd))
@@ -45,6 +47,29 @@ end
 let supply_power = -v(vdd)*i(vdd) + v(vdd)*1u
 meas tran power_mean avg supply_power from=20u to=3070u
 let power_uw = 1e6*power_mean
+
+* held output over each valid window, two of each kind
+* Every measure has a name of its own, because a failed measure keeps an older value.
+meas tran reference_start_1 when v(reference_valid)=half rise=1
+meas tran reference_stop_1 when v(reference_valid)=half fall=1
+meas tran reference_max_1 max v(out) from=$&reference_start_1 to=$&reference_stop_1
+meas tran reference_min_1 min v(out) from=$&reference_start_1 to=$&reference_stop_1
+echo "hold_window reference 1 $&reference_start_1 $&reference_stop_1 $&reference_max_1 $&reference_min_1"
+meas tran reference_start_2 when v(reference_valid)=half rise=2
+meas tran reference_stop_2 when v(reference_valid)=half fall=2
+meas tran reference_max_2 max v(out) from=$&reference_start_2 to=$&reference_stop_2
+meas tran reference_min_2 min v(out) from=$&reference_start_2 to=$&reference_stop_2
+echo "hold_window reference 2 $&reference_start_2 $&reference_stop_2 $&reference_max_2 $&reference_min_2"
+meas tran main_start_1 when v(main_valid)=half rise=1
+meas tran main_stop_1 when v(main_valid)=half fall=1
+meas tran main_max_1 max v(out) from=$&main_start_1 to=$&main_stop_1
+meas tran main_min_1 min v(out) from=$&main_start_1 to=$&main_stop_1
+echo "hold_window main 1 $&main_start_1 $&main_stop_1 $&main_max_1 $&main_min_1"
+meas tran main_start_2 when v(main_valid)=half rise=2
+meas tran main_stop_2 when v(main_valid)=half fall=2
+meas tran main_max_2 max v(out) from=$&main_start_2 to=$&main_stop_2
+meas tran main_min_2 min v(out) from=$&main_start_2 to=$&main_stop_2
+echo "hold_window main 2 $&main_start_2 $&main_stop_2 $&main_max_2 $&main_min_2"
 
 echo "span_mv = $&span_mv"
 echo "power_uw = $&power_uw"

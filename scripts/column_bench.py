@@ -8,6 +8,8 @@ FIGURE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?
 NUMBER = r'(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)'
 SETTLED = re.compile(r'^settled ([0-9]+) %s %s %s$' % (NUMBER, NUMBER, NUMBER))
 STROBE = re.compile(r'^blanking_strobe ([0-9]+) %s$' % NUMBER)
+HOLD_WINDOW = re.compile(r'^hold_window (main|reference) ([0-9]+) %s %s %s %s$' % (NUMBER, NUMBER, NUMBER, NUMBER))
+HOLD_WINDOWS = [('reference', 1), ('main', 1), ('reference', 2), ('main', 2)]
 CODES = 64
 LOGIC_IMAGE = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 STROBES = 6
@@ -78,6 +80,33 @@ def strobe_times(lines):
     return ordered
 
 
+def hold_windows(lines):
+    windows = {}
+    for line in lines:
+        match = HOLD_WINDOW.match(line.strip())
+        if match:
+            start, stop, highest, lowest = (float(value) for value in match.group(3, 4, 5, 6))
+            if not start < stop or not highest >= lowest:
+                raise BenchError('hold window %s %s garbled: %s' % (match.group(1), match.group(2), line.strip()))
+            windows[(match.group(1), int(match.group(2)))] = (start, stop, 1000 * (highest - lowest))
+    missing = [kind + ' ' + str(index) for kind, index in HOLD_WINDOWS if (kind, index) not in windows]
+    if missing:
+        raise BenchError('hold windows not measured: ' + ', '.join(missing))
+
+    # the windows alternate in time, so a measure that found an earlier edge again shows up here
+    starts = sorted(windows[key][0] for key in HOLD_WINDOWS)
+    if [windows[key][0] for key in HOLD_WINDOWS] != starts or any(
+            windows[later][0] <= windows[earlier][1] for earlier, later in zip(HOLD_WINDOWS, HOLD_WINDOWS[1:])):
+        raise BenchError('hold windows out of order')
+    return {key: windows[key][2] for key in HOLD_WINDOWS}
+
+
+def hold_droop(lines):
+    excursions = hold_windows(lines)
+    worst = max(excursions, key=excursions.get)
+    return excursions[worst], worst
+
+
 def ideal_code(levels, target):
     below = [code for code, level in levels.items() if level < target]
     return max(below) if below else 0
@@ -107,6 +136,9 @@ def column(root, header, netlist, folder, target):
     strobe_times(lines)
     report = {'ideal_code': ideal}
     report.update(found)
+    for (kind, index), excursion in hold_windows(lines).items():
+        report['hold_%s_%d_mv' % (kind, index)] = round(excursion, 4)
+    report['hold_droop_mv'] = round(hold_droop(lines)[0], 4)
     report['powerup_code_error_lsb'] = abs(round(found['code_powerup']) - ideal)
     report['blanking_code_error_lsb'] = abs(round(found['code_blanking']) - ideal)
 

@@ -70,7 +70,7 @@ def test_column_withholds_span_when_a_search_missed(monkeypatch, powerup, blanki
     fake_simulation(monkeypatch, {
         'code_sweep': sweep_lines(),
         'column': ['code_powerup = %d' % powerup, 'code_blanking = %d' % blanking,
-                   'span_mv = 650.5', 'power_uw = 40', 'blanking_deviation_mv = 0.4'] + strobe_lines()})
+                   'span_mv = 650.5', 'power_uw = 40', 'blanking_deviation_mv = 0.4'] + strobe_lines() + window_lines()})
     report = column_bench.column('/root', 'h', 'n', '/run', 0.45)
     assert ('span_mv' in report) == kept
     assert report['powerup_code_error_lsb'] == abs(powerup - 27)
@@ -116,7 +116,7 @@ def test_column_without_strobes_fails(monkeypatch):
     fake_simulation(monkeypatch, {
         'code_sweep': sweep_lines(),
         'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
-                   'blanking_deviation_mv = 0.4']})
+                   'blanking_deviation_mv = 0.4'] + window_lines()})
     with pytest.raises(column_bench.BenchError):
         column_bench.column('/root', 'h', 'n', '/run', 0.45)
 
@@ -163,3 +163,77 @@ def test_unnamed_logic_image_fails(tmp_path):
     (tmp_path / 'benches' / 'column.sp').write_text('title\n.model search d_cosim simulation="ivlng"\n')
     with pytest.raises(column_bench.BenchError, match='names no logic image'):
         column_bench.simulate('column', str(tmp_path), 'h', 'n', str(tmp_path))
+
+
+def window_lines(excursions=(0.3, 0.2, 0.3, 0.1)):
+    starts = (320.5e-6, 1550.4e-6, 1830.4e-6, 3060.4e-6)
+    kinds = (('reference', 1), ('main', 1), ('reference', 2), ('main', 2))
+    return ['hold_window %s %d %.7e %.7e %.7e %.7e' % (kind, index, start, start + 195e-6, 0.92 + 1e-3 * excursion, 0.92)
+            for (kind, index), start, excursion in zip(kinds, starts, excursions)]
+
+
+def test_hold_droop_known_answer():
+    droop, worst = column_bench.hold_droop(window_lines((0.31, 0.12, 0.2, 0.05)))
+    assert droop == pytest.approx(0.31, abs=1e-6)
+    assert worst == ('reference', 1)
+
+
+def test_hold_droop_takes_the_worst_window_in_either_order():
+    assert column_bench.hold_droop(window_lines((0.2, 0.1, 0.3, 0.9))) == (pytest.approx(0.9, abs=1e-6), ('main', 2))
+    assert column_bench.hold_droop(window_lines((0.9, 0.1, 0.3, 0.2))) == (pytest.approx(0.9, abs=1e-6), ('reference', 1))
+
+
+def test_hold_droop_is_max_less_min():
+    lines = window_lines()
+    lines[1] = 'hold_window main 1 1.5504e-03 1.7454e-03 5.3500e-01 5.3450e-01'
+    assert column_bench.hold_windows(lines)[('main', 1)] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_missing_hold_window_fails():
+    lines = window_lines()
+    del lines[3]
+    with pytest.raises(column_bench.BenchError, match='main 2'):
+        column_bench.hold_droop(lines)
+
+
+def test_garbled_hold_window_fails():
+    lines = window_lines()
+    lines[2] = 'hold_window reference 2 2.0254e-03 1.8304e-03 9.2e-01 9.1e-01'
+    with pytest.raises(column_bench.BenchError):
+        column_bench.hold_windows(lines)
+    lines[2] = 'hold_window reference 2 1.8304e-03 2.0254e-03 9.1e-01 9.2e-01'
+    with pytest.raises(column_bench.BenchError):
+        column_bench.hold_windows(lines)
+
+
+def test_hold_window_printed_without_a_value_fails():
+    lines = window_lines()
+    lines[0] = 'hold_window reference 1 3.205e-04 5.154e-04 $&reference_max_1 9.2e-01'
+    with pytest.raises(column_bench.BenchError, match='reference 1'):
+        column_bench.hold_windows(lines)
+
+
+def test_repeated_hold_window_fails():
+    lines = window_lines()
+    lines[2] = lines[0].replace('reference 1', 'reference 2')
+    with pytest.raises(column_bench.BenchError, match='order'):
+        column_bench.hold_windows(lines)
+
+
+def test_column_reports_hold_droop(monkeypatch):
+    fake_simulation(monkeypatch, {
+        'code_sweep': sweep_lines(),
+        'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
+                   'blanking_deviation_mv = 0.4'] + strobe_lines() + window_lines((0.2, 0.6, 0.3, 0.1))})
+    report = column_bench.column('/root', 'h', 'n', '/run', 0.45)
+    assert report['hold_droop_mv'] == pytest.approx(0.6, abs=1e-4)
+    assert report['hold_main_1_mv'] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_column_without_hold_windows_fails(monkeypatch):
+    fake_simulation(monkeypatch, {
+        'code_sweep': sweep_lines(),
+        'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
+                   'blanking_deviation_mv = 0.4'] + strobe_lines()})
+    with pytest.raises(column_bench.BenchError):
+        column_bench.column('/root', 'h', 'n', '/run', 0.45)

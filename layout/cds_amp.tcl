@@ -48,7 +48,6 @@ set vss_y 15.6
 array set track {smp_n 4.2 out 7.0 d2 7.8 sum 8.6 vcm 9.4 c2f 10.6 az_p 11.4 smp_p 11.4 n_tg 12.2 az_n 12.2 smp_h 12.2}
 set hop_low 3.6
 set hop_mid 6.0
-set hop_high 12.8
 set jog_y 13.0
 
 # capacitor unit centres; the summing node comes down between columns 2 and 3, beside a shield

@@ -312,3 +312,31 @@ Kickback through a wider preamplifier pair
    latch's clock edges swing the preamplifier outputs by -100 to +160 mV. A 125 fF cap_mim_m3_1 on each
    output holds them, and the pair stays at 12 um2, because at ss_cold the column's lag behind the bench's
    own input step grows with the pair's capacitance. Kickback is 0.79 to 1.16 mV.
+
+Held output leaking into the column line
+   At ff_hot out moved 5.0 mV over the log reference's 20-clock hold. The input switch's off channel and
+   its drain junction on the C1 node passed the column line's slow settle into the held charge, and at
+   85 C the junction leakage grew with the column's swing. The input switch is now a T switch: two
+   switches in series whose middle node is clamped to VCM by a third while out holds, so the inner switch
+   sees no more than VCM across it.
+
+Column steps through the OTA's bias
+   The column line's steps during the blanking search reached out through the shared bias line and the
+   OTA's current sources, 1.4 mV at worst. The OTA's bias now passes a filter of four long nfet_01v8 in
+   series (0.23 to 0.44 Mohm over the corners) into a 1.1 pF MIM capacitor to vdd, about 3 us.
+
+Summing-node junctions at 85 C
+   The n+ drains of the autozero switch and its dummy on the summing node leak at 85 C, and with cds_amp
+   alone out drifted by 1.1 to 1.6 mV over 200 us. A p+ junction of the same
+   area on the summing node, a leakage twin, returns that current. Magic's extraction gives a device with
+   both ends on one node that node's whole diffusion area, so the twin's area was set from the extracted
+   netlist, not from the drawn device.
+
+Leakage of the inner PMOS by its gate
+   The inner switch's PMOS half leaked through gate-induced drain leakage in hold, growing with its gate
+   voltage over the C1 node. It is a minimum device.
+
+Clamp passing column coupling into VCM
+   With the middle node clamped to VCM, each column step coupled through the outer switch's overlap into
+   VCM, which the amplifier takes as its reference. The clamp's gate rises only once both input switches
+   are off.

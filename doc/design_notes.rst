@@ -340,3 +340,16 @@ Clamp passing column coupling into VCM
    With the middle node clamped to VCM, each column step coupled through the outer switch's overlap into
    VCM, which the amplifier takes as its reference. The clamp's gate rises only once both input switches
    are off.
+
+Whole CI run over 30 minutes again
+   The first clean-clone run with the release-step pixel and the new comparator took 37 min 21 s, 33 min
+   of it in the column's specification. A run of the fpn deck at tt under ngspice's rusage spent 25.8 s of
+   its 36.8 s of analysis in loading devices, and with the DAC replaced by an ideal stand-in the same deck
+   took 11.3 s against 40.4 s, with the same output to 0.01 mV. The DAC's 296 transistors, most of them
+   in the two NAND3 decoders, the select inverters and the NMOS halves of the tap switches, cost more than
+   the rest of the column. The taps never fall below mid-rail, so each tap switch is now an lvt PMOS alone
+   (about 40 kohm at the lowest tap at ss, 1.71 V, -40 C), the row lines are picked by a three-level PMOS
+   tree on code3 to code5 in place of the row decoder and its switches, and the true bits come from the
+   code pins. The DAC has 138 transistors, the fpn deck takes 24.7 s at tt with the same 557.24 mV, and the
+   dac_codes bench reads the same taps, with the largest step settling in 2.05 us at ss_cold against 1.07 us
+   (schematic DAC, nominal). A search bit lasts three clocks (30 us).

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l12 sig_type=std_logic lab=bit_b[5:0]}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=code5,code4,code3,code2,code1,code0}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {input inverters, one per code bit} 80 -10 0 0 0.25 0.25 {}
+T {one inverter per code bit for the complement, the true bit comes from the pin} 80 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MINBN[5:0]
 W=0.42
 L=0.15
@@ -53,44 +53,6 @@ C {devices/lab_pin.sym} 20 180 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l17 sig_type=std_logic lab=code5,code4,code3,code2,code1,code0}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {minimum nfet} 80 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MINT[5:0]
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l20 sig_type=std_logic lab=bit[5:0]}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l21 sig_type=std_logic lab=bit_b[5:0]}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {second inverter gives the true bit} 680 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MINTN[5:0]
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 120 0 1 {name=l23 sig_type=std_logic lab=bit[5:0]}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l25 sig_type=std_logic lab=bit_b[5:0]}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {minimum nfet} 680 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MCOLPA[7:0]
 W=0.42
 L=0.15
@@ -107,7 +69,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 470 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l28 sig_type=std_logic lab=col_b[7:0]}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l29 sig_type=std_logic lab=bit[0],bit_b[0],bit[0],bit_b[0],bit[0],bit_b[0],bit[0],bit_b[0]}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l29 sig_type=std_logic lab=code0,bit_b[0],code0,bit_b[0],code0,bit_b[0],code0,bit_b[0]}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l30 sig_type=std_logic lab=vdd}
 T {col decoder nand3, speed is not needed} 80 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MCOLPB[7:0]
@@ -126,7 +88,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 470 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l32 sig_type=std_logic lab=col_b[7:0]}
-C {devices/lab_pin.sym} 480 500 0 0 {name=l33 sig_type=std_logic lab=bit[1],bit[1],bit_b[1],bit_b[1],bit[1],bit[1],bit_b[1],bit_b[1]}
+C {devices/lab_pin.sym} 480 500 0 0 {name=l33 sig_type=std_logic lab=code1,code1,bit_b[1],bit_b[1],code1,code1,bit_b[1],bit_b[1]}
 C {devices/lab_pin.sym} 520 500 0 1 {name=l34 sig_type=std_logic lab=vdd}
 T {minimum pull-up} 580 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MCOLPC[7:0]
@@ -145,7 +107,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l36 sig_type=std_logic lab=col_b[7:0]}
-C {devices/lab_pin.sym} 980 500 0 0 {name=l37 sig_type=std_logic lab=bit[2],bit[2],bit[2],bit[2],bit_b[2],bit_b[2],bit_b[2],bit_b[2]}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l37 sig_type=std_logic lab=code2,code2,code2,code2,bit_b[2],bit_b[2],bit_b[2],bit_b[2]}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {minimum pull-up} 1080 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MCOLNA[7:0]
@@ -164,7 +126,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 620 0 1 {name=l39 sig_type=std_logic lab=col_b[7:0]}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l40 sig_type=std_logic lab=col_x[7:0]}
-C {devices/lab_pin.sym} -20 650 0 0 {name=l41 sig_type=std_logic lab=bit[0],bit_b[0],bit[0],bit_b[0],bit[0],bit_b[0],bit[0],bit_b[0]}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l41 sig_type=std_logic lab=code0,bit_b[0],code0,bit_b[0],code0,bit_b[0],code0,bit_b[0]}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {double width for the series stack} 80 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MCOLNB[7:0]
@@ -183,7 +145,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 770 0 1 {name=l43 sig_type=std_logic lab=col_x[7:0]}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=col_y[7:0]}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l45 sig_type=std_logic lab=bit[1],bit[1],bit_b[1],bit_b[1],bit[1],bit[1],bit_b[1],bit_b[1]}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l45 sig_type=std_logic lab=code1,code1,bit_b[1],bit_b[1],code1,code1,bit_b[1],bit_b[1]}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {double width for the series stack} 80 790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 950 0 0 {name=MCOLNC[7:0]
@@ -202,218 +164,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 920 0 1 {name=l47 sig_type=std_logic lab=col_y[7:0]}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 950 0 0 {name=l49 sig_type=std_logic lab=bit[2],bit[2],bit[2],bit[2],bit_b[2],bit_b[2],bit_b[2],bit_b[2]}
+C {devices/lab_pin.sym} -20 950 0 0 {name=l49 sig_type=std_logic lab=code2,code2,code2,code2,bit_b[2],bit_b[2],bit_b[2],bit_b[2]}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {double width for the series stack} 80 940 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=MCOLIP[7:0]
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l52 sig_type=std_logic lab=col[7:0]}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l53 sig_type=std_logic lab=col_b[7:0]}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {select and its complement for the gates} 580 790 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 950 0 0 {name=MCOLIN[7:0]
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 920 0 1 {name=l55 sig_type=std_logic lab=col[7:0]}
-C {devices/lab_pin.sym} 520 980 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 950 0 0 {name=l57 sig_type=std_logic lab=col_b[7:0]}
-C {devices/lab_pin.sym} 520 950 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {minimum nfet} 580 940 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MROWPA[7:0]
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l60 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l61 sig_type=std_logic lab=bit[3],bit_b[3],bit[3],bit_b[3],bit[3],bit_b[3],bit[3],bit_b[3]}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l62 sig_type=std_logic lab=vdd}
-T {row decoder nand3, speed is not needed} 80 1290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1300 0 0 {name=MROWPB[7:0]
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 1330 0 1 {name=l64 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} 480 1300 0 0 {name=l65 sig_type=std_logic lab=bit[4],bit[4],bit_b[4],bit_b[4],bit[4],bit[4],bit_b[4],bit_b[4]}
-C {devices/lab_pin.sym} 520 1300 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {minimum pull-up} 580 1290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MROWPC[7:0]
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 1270 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 1330 0 1 {name=l68 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} 980 1300 0 0 {name=l69 sig_type=std_logic lab=bit[5],bit[5],bit[5],bit[5],bit_b[5],bit_b[5],bit_b[5],bit_b[5]}
-C {devices/lab_pin.sym} 1020 1300 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {minimum pull-up} 1080 1290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MROWNA[7:0]
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1420 0 1 {name=l71 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} 20 1480 0 1 {name=l72 sig_type=std_logic lab=row_x[7:0]}
-C {devices/lab_pin.sym} -20 1450 0 0 {name=l73 sig_type=std_logic lab=bit[3],bit_b[3],bit[3],bit_b[3],bit[3],bit_b[3],bit[3],bit_b[3]}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {double width for the series stack} 80 1440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MROWNB[7:0]
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l75 sig_type=std_logic lab=row_x[7:0]}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l76 sig_type=std_logic lab=row_y[7:0]}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l77 sig_type=std_logic lab=bit[4],bit[4],bit_b[4],bit_b[4],bit[4],bit[4],bit_b[4],bit_b[4]}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {double width for the series stack} 80 1590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MROWNC[7:0]
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1720 0 1 {name=l79 sig_type=std_logic lab=row_y[7:0]}
-C {devices/lab_pin.sym} 20 1780 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 1750 0 0 {name=l81 sig_type=std_logic lab=bit[5],bit[5],bit[5],bit[5],bit_b[5],bit_b[5],bit_b[5],bit_b[5]}
-C {devices/lab_pin.sym} 20 1750 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {double width for the series stack} 80 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1600 0 0 {name=MROWIP[7:0]
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 1570 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 520 1630 0 1 {name=l84 sig_type=std_logic lab=row[7:0]}
-C {devices/lab_pin.sym} 480 1600 0 0 {name=l85 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} 520 1600 0 1 {name=l86 sig_type=std_logic lab=vdd}
-T {select and its complement for the gates} 580 1590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1750 0 0 {name=MROWIN[7:0]
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 1720 0 1 {name=l87 sig_type=std_logic lab=row[7:0]}
-C {devices/lab_pin.sym} 520 1780 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 1750 0 0 {name=l89 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} 520 1750 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {minimum nfet} 580 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MTN[63:0]
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l91 sig_type=std_logic lab=tap[63:0]}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l92 sig_type=std_logic lab=line[7],line[7],line[7],line[7],line[7],line[7],line[7],line[7],line[6],line[6],line[6],line[6],line[6],line[6],line[6],line[6],line[5],line[5],line[5],line[5],line[5],line[5],line[5],line[5],line[4],line[4],line[4],line[4],line[4],line[4],line[4],line[4],line[3],line[3],line[3],line[3],line[3],line[3],line[3],line[3],line[2],line[2],line[2],line[2],line[2],line[2],line[2],line[2],line[1],line[1],line[1],line[1],line[1],line[1],line[1],line[1],line[0],line[0],line[0],line[0],line[0],line[0],line[0],line[0]}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l93 sig_type=std_logic lab=col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0],col[7],col[6],col[5],col[4],col[3],col[2],col[1],col[0]}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {lvt switches, a plain pair barely conducts at mid-rail at ss, 1.71 V, -40 C} 2080 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=MTP[63:0]
 W=1
 L=0.35
@@ -432,27 +185,8 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l95 sig_type=std_logic lab=tap[63:0]}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l96 sig_type=std_logic lab=line[7],line[7],line[7],line[7],line[7],line[7],line[7],line[7],line[6],line[6],line[6],line[6],line[6],line[6],line[6],line[6],line[5],line[5],line[5],line[5],line[5],line[5],line[5],line[5],line[4],line[4],line[4],line[4],line[4],line[4],line[4],line[4],line[3],line[3],line[3],line[3],line[3],line[3],line[3],line[3],line[2],line[2],line[2],line[2],line[2],line[2],line[2],line[2],line[1],line[1],line[1],line[1],line[1],line[1],line[1],line[1],line[0],line[0],line[0],line[0],line[0],line[0],line[0],line[0]}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l97 sig_type=std_logic lab=col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0],col_b[7],col_b[6],col_b[5],col_b[4],col_b[3],col_b[2],col_b[1],col_b[0]}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {minimum lvt length, passes the upper taps} 2080 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 500 0 0 {name=MRN[7:0]
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 470 0 1 {name=l99 sig_type=std_logic lab=line[7:0]}
-C {devices/lab_pin.sym} 2020 530 0 1 {name=l100 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l101 sig_type=std_logic lab=row[7:0]}
-C {devices/lab_pin.sym} 2020 500 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {same switch per row} 2080 490 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 700 0 0 {name=MRP[7:0]
+T {lvt pmos alone, about 40 kOhm at the lowest tap at ss, 1.71 V, -40 C; the taps never fall below mid-rail} 2080 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 700 0 0 {name=MRA[7:0]
 W=1
 L=0.35
 nf=1
@@ -466,11 +200,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 670 0 1 {name=l103 sig_type=std_logic lab=line[7:0]}
-C {devices/lab_pin.sym} 2020 730 0 1 {name=l104 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1980 700 0 0 {name=l105 sig_type=std_logic lab=row_b[7:0]}
-C {devices/lab_pin.sym} 2020 700 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {same as the tap pfet} 2080 690 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2020 670 0 1 {name=l201 sig_type=std_logic lab=line[7:0]}
+C {devices/lab_pin.sym} 2020 730 0 1 {name=l202 sig_type=std_logic lab=pair[3],pair[3],pair[2],pair[2],pair[1],pair[1],pair[0],pair[0]}
+C {devices/lab_pin.sym} 1980 700 0 0 {name=l203 sig_type=std_logic lab=bit_b[3],code3,bit_b[3],code3,bit_b[3],code3,bit_b[3],code3}
+C {devices/lab_pin.sym} 2020 700 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {row tree on code3, same device as the tap switch} 2080 690 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MRB[3:0]
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l205 sig_type=std_logic lab=pair[3:0]}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l206 sig_type=std_logic lab=half[1],half[1],half[0],half[0]}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l207 sig_type=std_logic lab=bit_b[4],code4,bit_b[4],code4}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {on code4} 2080 890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1100 0 0 {name=MRC[1:0]
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 1070 0 1 {name=l209 sig_type=std_logic lab=half[1:0]}
+C {devices/lab_pin.sym} 2020 1130 0 1 {name=l210 sig_type=std_logic lab=vref,vref}
+C {devices/lab_pin.sym} 1980 1100 0 0 {name=l211 sig_type=std_logic lab=bit_b[5],code5}
+C {devices/lab_pin.sym} 2020 1100 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {on code5, into the filter capacitor} 2080 1090 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3000 0 0 0 {name=RBOT[93:0]
 L=2.25
 model=res_high_po_0p69

@@ -38,20 +38,25 @@ Block diagram
    * - Block
      - Contents
    * - pixel
-     - two 2.5 um pfet_01v8 reset devices to VREF, two 0.5 um by 4 um pfet_01v8 feedback fingers on FD,
-       an nfet_03v3_nvt follower (1 um by 0.9 um) and four 5 um nfet_01v8 select fingers in an isolated
-       p-well with the body on col; drawn and extracted
+     - a two-finger 2.5 um pfet_01v8 reset device to VREF and two 0.5 um by 4 um pfet_01v8 feedback fingers,
+       each pair sharing its drain on FD, an nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8
+       select fingers in an isolated p-well with the body on col, and a compensation line beside FD; drawn
+       and extracted
    * - row_driver
-     - inverter pairs that buffer rst_b and sel of one pixel row
+     - inverter pairs that buffer rst_b and sel of one pixel row, a reset edge of 2 to 6 ns and the
+       compensation line in antiphase
    * - column_bias
      - 1 uA bias input, 4 uA column load, legs for the OTA, the VREF buffer and the comparator
    * - cds_amp
      - C1 = C2 = 0.5 pF in cap_mim_m3_1 units placed common-centroid, autozero with the OTA offset stored on
-       C2, two-stage Miller OTA; drawn and extracted
+       C2, a T input switch clamped to VCM in hold, two-stage Miller OTA with a filtered bias; drawn and
+       extracted
    * - comparator
-     - preamplifier and StrongARM latch with an SR latch
+     - preamplifier with a 12 um2 pfet_01v8 pair a side and a gain of 4.3 to 6.7, StrongARM latch with an
+       SR latch
    * - dac
-     - res_high_po string from VSS to VDD with a row-column tap decoder, and a separate divider for VCM
+     - res_high_po string from VSS to VDD with lvt PMOS tap switches, a NAND3 column decoder and a PMOS row
+       tree, and a separate divider for VCM
    * - vref_buffer
      - unity-gain buffer from the DAC tap to VREF, with 2.9 pF of decoupling
    * - column_logic

@@ -353,3 +353,10 @@ Whole CI run over 30 minutes again
    code pins. The DAC has 138 transistors, the fpn deck takes 24.7 s at tt with the same 557.24 mV, and the
    dac_codes bench reads the same taps, with the largest step settling in 2.05 us at ss_cold against 1.07 us
    (schematic DAC, nominal). A search bit lasts three clocks (30 us).
+
+Planted follower fault passed the model's sensitivity
+   The CI run on the release-step pixel failed its faults check: the planted 11 um follower took the model's
+   sensitivity at tt from 28.3 to 25.4 mV/pA (model_alone, C_FD from 26.2 to 32.9 fF), which still meets
+   the specification's 25 mV/pA. The wider follower also needs less gate-source voltage, so the column's
+   dark level at ss_cold rises to 24.3 mV under the select clip (pixel_levels, against at least 50 mV), and
+   the fault is now judged by select_clip_margin. It still moves the model's C_FD and sensitivity.

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The column plan was read against the specification by reviewers who had no part in it, working concrete
-cases by hand from the kit's model cards. A second reading added cases 2.1 and 2.2. The table keeps each
-finding with its severity, the fix or the reason for none, and the bench figure that covers it. Figures
-named here are printed by the benches of ``signoff/column.toml``; the results themselves are in the README.
+The column plan was read against the specification by reviewers who had no part in it, working concrete cases
+by hand from the kit's model cards. A second reading added cases 2.1 and 2.2. R33 onwards come from a later
+review of the signed-off column, run again at further corners and over mismatch, and of the plan's layout and
+modes. The table keeps each finding with its severity, the fix or the reason for none, and the bench figure
+that covers it. Figures named here are printed by the benches of ``signoff/column.toml``; the results
+themselves are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +251,73 @@ testbenches of the reviewer's own in Icarus and a synthesis in Yosys. Every cont
      - Blocks a flow with the default reader
      - The functions assign their names, and the flow reads the sources with the slang frontend.
      - The ``flow`` bench
+   * - R33
+     - The held output drifted while the ADC converts it: 5.0 mV over the log reference's 20-clock hold at
+       ff_hot, up to 1.4 mV over the blanking search, and 1.1 to 1.6 mV over 200 us with cds_amp alone,
+       against an ADC step of about 1 mV.
+     - Loses margin
+     - The input switch is a T switch whose middle node is clamped to VCM in hold, a p+ leakage twin on the
+       summing node returns the n+ leakage of the autozero switches, and the OTA's bias passes an RC filter.
+       Each path is in doc/design_notes.rst.
+     - ``column.hold_droop_mv`` (row ``hold_droop``, every corner), ``log_reference.hold_droop_mv``
+   * - R34
+     - The reset's release left FD 64 to 70 mV above VREF. At ss_cold the dark frame's highest column
+       level then sat about 46 mV above the level that the select clip margin was read at, and at ff_hot FD
+       relaxed back by 67 mV over a 1 ms dark frame, which cut the 1 to 5 pA sensitivity to 17.9 mV/pA.
+     - Loses margin
+     - The reset gate rises in 2 to 6 ns through a long pull-up in row_driver, and a metal-1 line beside FD,
+       driven in antiphase, takes the remaining charge back through 0.67 fF of drawn coupling. The reset
+       pair shares one drain on FD.
+     - ``dark.release_step_mv`` and ``dark.dark_drift_mv`` (rows ``release_step``, ``dark_drift``, every
+       corner), ``pixel_levels.clip_margin_mv`` after release, ``transfer.sensitivity_mv_per_pa`` printed
+       at ff_hot
+   * - R35
+     - The comparator's offset, about 8 mV sigma with kickback, moved the searched code by up to 2 codes
+       over 30 mismatch samples at ss_cold and ff_hot, and the reference error reached 24.0 mV against 30 mV.
+     - Loses margin
+     - The preamplifier pair is three 4 um by 1 um pfet_01v8 units a side with 400 kohm loads and 125 fF on
+       each output, for an offset sigma under 3 mV.
+     - ``comparator_decision.offset_mv`` (row ``comparator_offset_sigma``, 30 samples),
+       ``calibration.code_error_lsb`` (row ``code_mismatch``, each of 30 samples at tt)
+   * - R36
+     - The model's feedback transistor was a table of 20 source-gate voltages, which cannot follow exposure
+       or temperature between its points.
+     - Cosmetic
+     - The model writes the transistor's law from weak to strong inversion, with the specific current,
+       threshold and slope factor fitted by the model bench at each corner.
+     - ``model.error_mv`` (row ``model_agreement``, every corner), the fitted parameters printed
+   * - R37
+     - The README gave its results only after blocks, ports, logic, flow and layout, and a stray log lay at
+       the project's root.
+     - Cosmetic
+     - The README opens with the design, its block diagram and its results; the log is removed.
+     - Reading the README
+   * - R38
+     - Standby cannot reach 1 uA while an ideal source still drives 1 uA into the bias input.
+     - Blocks standby (not built yet)
+     - bias_enable from column_logic for the chip's bias generator, modelled in the benches as a pfet mirror
+       output with its own enable.
+     - The standby bench of the exposure and standby modes, not built yet
+   * - R39
+     - Entering standby at S would power the amplifier down while the ADC converts the last main sample.
+     - Breaks one sample at each entry (not built yet)
+     - Standby, read at S, takes effect at S + 20 clocks, after main_valid falls.
+     - The logic bench and the standby bench of the modes, not built yet
+   * - R40
+     - A held calibration code would move the column by about 1.9 mV/C as the die drifts.
+     - Blocks function after a drift
+     - None needed: every blanking searches, as the specification asks, and no hold mode is built.
+     - ``column.blanking_code_error_lsb`` (row ``search_blanking``)
+   * - R41
+     - At 85 C the n-well junction on FD opposes photocurrents under about 1 pA in any exposure.
+     - Loses low-light response at 85 C
+     - The reset and feedback drains share FD, which halves that junction (built). A long-exposure bench
+       budgeted from the junction balance comes with the exposure mode, not built yet.
+     - ``dark.dark_drift_mv`` at ff_hot; the long-exposure bench, not built yet
+   * - R42
+     - CI passes 30 minutes once every cell is extracted and the modes' benches are added.
+     - Blocks the 30-minute aim
+     - The DAC's decoder, which cost more simulation time than the rest of the column, is cut from 296 to
+       138 transistors. The time of each closing CI run is recorded, and cells move to extraction one at
+       a time when they are drawn, not built yet.
+     - The CI time in the README

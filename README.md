@@ -93,13 +93,13 @@ one clock too long, so that the autozero opens after the reset is released (logi
 
 | cell | source | contents |
 |---|---|---|
-| pixel | xschem/pixel.sch, layout/pixel.tcl | two 2.5 um pfet_01v8 reset devices to VREF, two 0.5 um by 4 um pfet_01v8 feedback fingers sharing the drain on FD, nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8 select fingers in an isolated p-well with the body on col |
-| row_driver | xschem/row_driver.sch | inverter pairs that buffer rst_b and sel for one pixel row, outside the pixel |
-| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA, 1 uA each for the VREF buffer's tail and the comparator's preamplifier |
-| ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA |
-| cds_amp | xschem/cds_amp.sch, layout/cds_amp.tcl | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2, the OTA drawn inside |
-| comparator | xschem/comparator.sch | preamplifier (pfet_01v8_lvt pair, 150 kohm res_high_po loads, 2 uA), StrongARM latch with a PMOS input pair, SR latch |
-| dac | xschem/dac.sch | res_high_po string from VSS to VDD with a row-column tap decoder, and a separate divider for VCM |
+| pixel | xschem/pixel.sch, layout/pixel.tcl | a two-finger 2.5 um pfet_01v8 reset device to VREF whose fingers share their drain on FD, two 0.5 um by 4 um pfet_01v8 feedback fingers sharing the drain on FD, nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8 select fingers in an isolated p-well with the body on col, and a metal-1 compensation line beside FD (0.67 fF, in the extraction only) |
+| row_driver | xschem/row_driver.sch | inverter pairs that buffer rst_b and sel for one pixel row, outside the pixel; the reset gate rises in 2 to 6 ns through a 5 um long pull-up, and an inverter one stage behind it drives the compensation line in antiphase |
+| column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA, 1 uA each for the VREF buffer's tail and the comparator's preamplifier bias |
+| ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA, its bias through an RC filter of four long nfet_01v8 in series and 1.1 pF |
+| cds_amp | xschem/cds_amp.sch, layout/cds_amp.tcl | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2, a T input switch whose middle node is clamped to VCM while out holds, a p+ leakage twin on the summing node, the OTA drawn inside |
+| comparator | xschem/comparator.sch | preamplifier (three 4 um by 1 um pfet_01v8 units a side, eight 50 kohm res_high_po units a side as loads, 125 fF MIM on each output, about 1.5 uA), StrongARM latch with a PMOS input pair, SR latch |
+| dac | xschem/dac.sch | res_high_po string from VSS to VDD with 64 lvt PMOS tap switches on eight row lines, chosen by a NAND3 column decoder on code0 to code2 and a three-level PMOS tree on code3 to code5, and a separate divider for VCM |
 | vref_buffer | xschem/vref_buffer.sch | unity-gain buffer from the DAC tap to VREF: nfet_01v8 pair with a pfet_01v8_lvt mirror, pfet_01v8_lvt common-source output with a res_high_po sink, Miller compensation, 2.9 pF of decoupling, about 6.5 uA |
 | column | spice/column.spice | the cells above, wired, with the estimated loads of the column line and VREF |
 | column_logic | logic/column_logic.sv, logic/column_search.sv | the frame sequencer and the 6-bit search, run in ngspice through d_cosim and Icarus |
@@ -203,8 +203,8 @@ finger as a device of its own and the kit's model bins differ between a multi-fi
 
 | cell | area | configuration | row on the cell alone (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|
-| pixel | 260 um2 | signoff/pixel.toml | select clip margin 330.6 / 96.1 / 527.4 mV, at least 50 |
-| cds_amp | 6117 um2 | signoff/cds_amp.toml | gain 0.9979 / 0.9981 / 0.9982, from 0.99 to 1.01 |
+| pixel | xschem/pixel.sch, layout/pixel.tcl | a two-finger 2.5 um pfet_01v8 reset device to VREF whose fingers share their drain on FD, two 0.5 um by 4 um pfet_01v8 feedback fingers sharing the drain on FD, nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8 select fingers in an isolated p-well with the body on col, and a metal-1 compensation line beside FD (0.67 fF, in the extraction only) |
+| cds_amp | xschem/cds_amp.sch, layout/cds_amp.tcl | C1 = C2 = 0.5 pF in four cap_mim_m3_1 units each, autozero with the OTA offset stored on C2, a T input switch whose middle node is clamped to VCM while out holds, a p+ leakage twin on the summing node, the OTA drawn inside |
 
 Both configurations check DRC in the KLayout and Magic decks, LVS and the extraction (capacitance only). The
 column's configuration simulates both extracted netlists in every bench. The pictures are drawn by

@@ -94,7 +94,8 @@ function                             result
 ``settled_reference_column(code)``   settled column of the reference pixel at its photocurrent, at that code
 ``ideal_code()``                     largest code whose settled reference column lies below vtarget, else 0
 ``knee_current(integration_time)``   photocurrent whose linear ramp over the integration time, from the
-                                     released reset level, just reaches its settled logarithmic level
+                                     released reset level, just reaches its settled logarithmic level, or 0
+                                     where the ramp lies under that level at every current
 ===================================  ==========================================================================
 
 Parameters and their block benches

@@ -168,7 +168,8 @@ module column_model #(
 
   // The knee is the photocurrent whose linear ramp over the integration time just reaches its logarithmic
   // level. It is searched down from 1 uA, because the logarithmic level of a tiny current lies above the
-  // released reset level.
+  // released reset level. It is 0 where the ramp lies under that level at every current, which a release step
+  // near zero with the feedback's leakage at 85 C can give.
   function automatic logic linear_at(input real current, input real integration_time);
     return vref + RELEASE_STEP - current * integration_time / C_FD > settled_fd(vref, current);
   endfunction

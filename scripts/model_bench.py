@@ -88,8 +88,9 @@ def model_results(lines, count):
         if len(found) != 1:
             raise BenchError('%s printed %d times' % (tag, len(found)))
         results[tag] = found[0][0]
-    if results['knee'] <= 0:
-        raise BenchError('the model has no knee: its linear ramp never meets its logarithmic level')
+    # a knee of 0 says that the ramp lies under the logarithmic level at every current
+    if results['knee'] < 0:
+        raise BenchError('negative knee %g' % results['knee'])
     return results
 
 

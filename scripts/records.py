@@ -230,7 +230,9 @@ def run_faults(result, parameters, currents):
     if abs(result['code'] - result['ideal_code']) > CODE_ERROR_LSB:
         faults.append('the search gave code %d against an ideal %d' % (result['code'], result['ideal_code']))
     knee = result['knee_pa'] * 1e-12
-    if not KNEE_RANGE[0] <= knee <= KNEE_RANGE[1]:
+    if knee == 0:
+        faults.append('no knee: the pixel is logarithmic from the lowest current')
+    elif not KNEE_RANGE[0] <= knee <= KNEE_RANGE[1]:
         faults.append('knee at %s, outside 1 pA to 100 nA' % current_text(knee))
     log_reference = result['log_reference_v']
     if not (parameter(parameters, 'OUT_LOW') + RAIL_MARGIN < log_reference

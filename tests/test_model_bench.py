@@ -118,8 +118,12 @@ def test_model_results_known_answer():
     assert results['code'] == 27 and results['knee'] == 9.4e-12
 
 
+def test_model_results_without_knee():
+    assert model_bench.model_results(model_lines(knee='0.000000e+00'), 2)['knee'] == 0
+
+
 @pytest.mark.parametrize('lines', [
-    model_lines(knee='0.000000e+00'),
+    model_lines(knee='-1.0e-12'),
     model_lines() + ['code 28'],
     [line for line in model_lines() if not line.startswith('log_reference')],
     [line.replace('code 27', 'code x') for line in model_lines()],

@@ -236,6 +236,11 @@ def test_run_faults(changes, expected):
     assert len(faults) == expected
 
 
+def test_run_faults_without_knee():
+    faults = records.run_faults(fault_result(knee_pa=0.0), synthetic_parameters(), [1e-12, 1e-9])
+    assert faults == ['no knee: the pixel is logarithmic from the lowest current']
+
+
 # text
 
 def test_rst_table_known_answer():

@@ -7,24 +7,24 @@ reference pixel at 1 nA. Each run holds the power-up search, one 1 nA frame and 
 column_logic, with its parameters fitted at that corner from the transistor netlists, the pixel and cds_amp
 extracted from their layouts and the other cells from their schematics.
 
-scripts/records.py wrote this calibration record in the record_calibration run at commit 365e496 (``make
-record_calibration``, which runs ``python3 scripts/records.py calibration``). The run took 1 min 42 s of wall
-time and 2 min 43 s of CPU time on 2 cores.
+scripts/records.py wrote this calibration record in the records run at commit efadfdf (``make records``, which
+runs ``python3 scripts/records.py transfer temperature calibration``). The run took 6 min 17 s of wall time and
+11 min 53 s of CPU time on 2 cores.
 
 ==========  ===============  =============  ====================  ==================  ===================  =================
 target (V)  tt code (ideal)  tt error (mV)  ss_cold code (ideal)  ss_cold error (mV)  ff_hot code (ideal)  ff_hot error (mV)
 ==========  ===============  =============  ====================  ==================  ===================  =================
-0.40        21 (21)          -7.52          44 (44)               -5.62               4 (4)                -6.47
-0.41        22 (22)          -8.01          45 (45)               -6.62               5 (5)                -6.48
-0.42        23 (23)          -8.49          46 (46)               -7.62               6 (6)                -6.48
-0.43        24 (24)          -8.97          47 (47)               -8.63               7 (7)                -6.49
-0.44        25 (25)          -9.45          49 (49)               -0.64               8 (8)                -6.49
-0.45        27 (27)          -0.42          50 (50)               -1.64               9 (9)                -6.49
-0.46        28 (28)          -0.90          51 (51)               -2.64               10 (10)              -6.50
-0.47        29 (29)          -1.38          52 (52)               -3.65               11 (11)              -6.50
-0.48        30 (30)          -1.86          53 (53)               -4.65               12 (12)              -6.51
-0.49        31 (31)          -2.35          54 (54)               -5.65               13 (13)              -6.51
-0.50        32 (32)          -2.83          55 (55)               -6.66               14 (14)              -6.51
+0.40        22 (22)          -6.05          44 (44)               -4.85               5 (5)                -2.30
+0.41        23 (23)          -6.53          45 (45)               -5.83               6 (6)                -2.30
+0.42        24 (24)          -7.01          46 (46)               -6.80               7 (7)                -2.31
+0.43        25 (25)          -7.49          47 (47)               -7.77               8 (8)                -2.31
+0.44        26 (26)          -7.97          48 (48)               -8.75               9 (9)                -2.31
+0.45        27 (27)          -8.45          50 (50)               -0.70               10 (10)              -2.32
+0.46        28 (28)          -8.93          51 (51)               -1.67               11 (11)              -2.32
+0.47        29 (29)          -9.41          52 (52)               -2.65               12 (12)              -2.32
+0.48        31 (31)          -0.38          53 (53)               -3.62               13 (13)              -2.33
+0.49        32 (32)          -0.86          54 (54)               -4.59               14 (14)              -2.33
+0.50        33 (33)          -1.34          55 (55)               -5.57               15 (15)              -2.33
 ==========  ===============  =============  ====================  ==================  ===================  =================
 
 The code is the one that the blanking search leaves, and the ideal code is the model's largest code whose
@@ -32,8 +32,8 @@ settled reference column lies below the target. The error is the model's settled
 searched code less the target. A truncating search leaves it between one step (about 10 mV) below the target and
 the comparator's offset above it.
 
-The searched code is the ideal code at every target and corner, and the largest reference error is -9.45 mV (tt
-at 0.44 V).
+The searched code is the ideal code at every target and corner, and the largest reference error is -9.41 mV (tt
+at 0.47 V).
 
 The specification's bounds at its 0.45 V target, 1 LSB of code error and 30 mV of reference error, are applied
 at every target, and a run beyond either is listed below as a fault.

@@ -8,18 +8,18 @@ temp=T``, where 27 C is the tt corner itself). Every figure comes from the real-
 (model/column_model.sv) under column_logic, with its parameters fitted at that corner from the transistor
 netlists, the pixel and cds_amp extracted from their layouts and the other cells from their schematics.
 
-scripts/records.py wrote this temperature record in the record_temperature run at commit 365e496 (``make
-record_temperature``, which runs ``python3 scripts/records.py temperature``). The run took 2 min 21 s of wall
-time and 4 min 5 s of CPU time on 2 cores.
+scripts/records.py wrote this temperature record in the records run at commit efadfdf (``make records``, which
+runs ``python3 scripts/records.py transfer temperature calibration``). The run took 6 min 17 s of wall time and
+11 min 53 s of CPU time on 2 cores.
 
 ===============  =========  =================  ============================  ============  =============  ==========
 temperature (C)  knee (pA)  log reference (V)  1 nA less log reference (mV)  1-10 nA (mV)  searched code  ideal code
 ===============  =========  =================  ============================  ============  =============  ==========
--40              12.41      1.0094             -1.6                          109.9         41             41
--10              11.10      0.9715             -1.6                          120.9         34             34
-27               9.41       0.9273             -1.5                          129.9         27             27
-55               8.13       0.8988             -1.4                          134.1         21             21
-85               6.19       0.8688             -1.3                          137.6         16             16
+-40              10.10      1.0082             0.0                           101.9         41             41
+-10              8.59       0.9726             -0.0                          107.3         35             35
+27               6.74       0.9337             0.0                           113.4         27             27
+55               5.22       0.9016             0.0                           118.6         22             22
+85               2.96       0.8729             0.0                           125.3         16             16
 ===============  =========  =================  ============================  ============  =============  ==========
 
 The searched code is the one that the blanking search after the last frame leaves, and the ideal code is the

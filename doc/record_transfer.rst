@@ -7,20 +7,20 @@ from the real-number model (model/column_model.sv) under column_logic, with its 
 from the transistor netlists, the pixel and cds_amp extracted from their layouts and the other cells from their
 schematics.
 
-scripts/records.py wrote this transfer record and record_transfer.csv in the record_transfer run at commit
-365e496 (``make record_transfer``, which runs ``python3 scripts/records.py transfer``). The run took 4 min 16 s
-of wall time and 7 min 33 s of CPU time on 2 cores.
+scripts/records.py wrote this transfer record and record_transfer.csv in the records run at commit efadfdf
+(``make records``, which runs ``python3 scripts/records.py transfer temperature calibration``). The run took 6
+min 17 s of wall time and 11 min 53 s of CPU time on 2 cores.
 
 ==============  =========  ============  ==============  ==================  ===============  =================  ===========  =================
 corner          knee (pA)  1-10 nA (mV)  10-100 nA (mV)  smallest step (mV)  between          above 100 nA (mV)  at 2 uA (V)  log reference (V)
 ==============  =========  ============  ==============  ==================  ===============  =================  ===========  =================
-tt              9.41       129.9         146.1           7.7                 1 pA to 1.26 pA  -0.5               1.3631       0.9273
-ss_cold         11.40      109.5         120.0           7.8                 1 pA to 1.26 pA  -0.5               1.4011       0.9587
-ff_hot          7.53       134.8         161.8           3.7                 1 pA to 1.26 pA  -0.5               1.3308       0.9233
-ss_cold_low_rc  11.40      109.4         119.9           7.8                 1 pA to 1.26 pA  -0.5               1.4005       0.9590
-ff_hot_low_vdd  7.12       134.7         161.7           3.6                 1 pA to 1.26 pA  -0.5               1.2759       0.8651
-ff_hot_high_rc  7.52       134.9         161.9           3.7                 1 pA to 1.26 pA  -0.5               1.3313       0.9228
-ss_hot_low_vdd  4.61       140.6         166.7           3.1                 1 pA to 1.26 pA  -0.7               1.2452       0.8148
+tt              6.74       113.4         148.3           7.8                 1 pA to 1.26 pA  -0.5               1.3636       0.9337
+ss_cold         9.10       103.4         129.2           8.1                 1 pA to 1.26 pA  -0.5               1.4028       0.9575
+ff_hot          4.64       123.4         165.6           6.7                 1 pA to 1.26 pA  -0.5               1.3389       0.9252
+ss_cold_low_rc  9.11       103.4         129.1           8.1                 1 pA to 1.26 pA  -0.5               1.4023       0.9575
+ff_hot_low_vdd  4.22       123.3         165.5           6.6                 1 pA to 1.26 pA  -0.5               1.2837       0.8678
+ff_hot_high_rc  4.64       123.4         165.6           6.7                 1 pA to 1.26 pA  -0.5               1.3394       0.9251
+ss_hot_low_vdd  0.00       128.4         171.0           4.5                 1 pA to 1.26 pA  -0.7               1.2527       0.8180
 ==============  =========  ============  ==============  ==================  ===============  =================  ===========  =================
 
 The slopes are the output change over the decade from 1 to 10 nA and from 10 to 100 nA. The smallest step is the
@@ -39,4 +39,4 @@ nA lies more than 10 mV from the log reference, the bound of the project's log_r
 Faults and failures
 -------------------
 
-Every run completed, and no figure left the windows above.
+- ss_hot_low_vdd: no knee: the pixel is logarithmic from the lowest current

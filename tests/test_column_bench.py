@@ -60,6 +60,10 @@ def test_compose_puts_models_first_and_roots_includes():
                                  '.include /root/spice/column.spice', '.include /abs/file.inc', 'shell /root/x']
 
 
+COLUMN_FIGURES = ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
+                  'blanking_deviation_mv = 0.4']
+
+
 def fake_simulation(monkeypatch, outputs):
     monkeypatch.setattr(column_bench, 'simulate', lambda name, *rest: outputs[name])
 
@@ -115,8 +119,7 @@ def test_missing_strobe_fails():
 def test_column_without_strobes_fails(monkeypatch):
     fake_simulation(monkeypatch, {
         'code_sweep': sweep_lines(),
-        'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
-                   'blanking_deviation_mv = 0.4'] + window_lines()})
+        'column': COLUMN_FIGURES + window_lines()})
     with pytest.raises(column_bench.BenchError):
         column_bench.column('/root', 'h', 'n', '/run', 0.45)
 
@@ -223,8 +226,7 @@ def test_repeated_hold_window_fails():
 def test_column_reports_hold_droop(monkeypatch):
     fake_simulation(monkeypatch, {
         'code_sweep': sweep_lines(),
-        'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
-                   'blanking_deviation_mv = 0.4'] + strobe_lines() + window_lines((0.2, 0.6, 0.3, 0.1))})
+        'column': COLUMN_FIGURES + strobe_lines() + window_lines((0.2, 0.6, 0.3, 0.1))})
     report = column_bench.column('/root', 'h', 'n', '/run', 0.45)
     assert report['hold_droop_mv'] == pytest.approx(0.6, abs=1e-4)
     assert report['hold_main_1_mv'] == pytest.approx(0.6, abs=1e-4)
@@ -233,7 +235,6 @@ def test_column_reports_hold_droop(monkeypatch):
 def test_column_without_hold_windows_fails(monkeypatch):
     fake_simulation(monkeypatch, {
         'code_sweep': sweep_lines(),
-        'column': ['code_powerup = 27', 'code_blanking = 27', 'span_mv = 650.5', 'power_uw = 40',
-                   'blanking_deviation_mv = 0.4'] + strobe_lines()})
+        'column': COLUMN_FIGURES + strobe_lines()})
     with pytest.raises(column_bench.BenchError):
         column_bench.column('/root', 'h', 'n', '/run', 0.45)

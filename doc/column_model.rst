@@ -160,37 +160,36 @@ follower_residual_mv         largest residual of the column's line fit
 cpu_s                        CPU time of the bench and everything it ran
 ===========================  ===============================================================================
 
-These figures come from ``signoff sim signoff/column.toml model --corner NAME --samples 0`` at each corner,
-run outside CI on the sources of this page, with the extracted pixel and cds_amp and the other cells from their
-schematics.
+These figures come from the bench ``model`` in the closing ``.ci/run`` named in the README (commit 3631452),
+with the extracted pixel and cds_amp and the other cells from their schematics.
 
 ============================  ========  ========  ========
 figure                        tt        ss_cold   ff_hot
 ============================  ========  ========  ========
-error_mv                      13.10     13.32     12.68
-sensitivity_mv_per_pa         28.74     29.94     19.09
-slope_1n_10n_mv               113.2     103.0     125.1
-slope_10n_100n_mv             148.1     128.6     164.1
-knee_pa                       9.44      11.63     7.32
-log_reference_v               0.9354    0.9577    0.9270
-log_reference_error_mv        -1.48     -1.41     -1.48
+error_mv                      12.53     13.78     12.69
+sensitivity_mv_per_pa         28.34     30.88     23.49
+slope_1n_10n_mv               113.4     103.4     123.4
+slope_10n_100n_mv             148.3     129.2     165.6
+knee_pa                       6.74      9.10      4.64
+log_reference_v               0.9337    0.9575    0.9252
+log_reference_error_mv        0         0         0.04
 code (ideal)                  27 (27)   50 (50)   10 (10)
-c_fd_ff                       27.31     27.30     27.11
-well_leakage_fa               0         0         802
-feedback_specific_na          48.18     72.19     46.89
-feedback_threshold_v          0.8767    1.0262    0.7733
-feedback_slope                1.673     2.015     1.546
-feedback_residual_mv          17.2      17.4      6.3
-follower_residual_mv          2.1       7.1       2.5
-cpu_s                         483       516       477
+c_fd_ff                       26.21     26.28     26.13
+well_leakage_fa               0         0         129
+feedback_specific_na          48.14     72.19     39.27
+feedback_threshold_v          0.8766    1.0262    0.7599
+feedback_slope                1.672     2.015     1.504
+feedback_residual_mv          17.3      17.4      8.0
+follower_residual_mv          1.9       1.3       2.3
+cpu_s                         483       448       438
 ============================  ========  ========  ========
 
 Most of the CPU time is the transfer deck. The bench ``model_alone`` runs the same fit and model without it
-(39 s at tt), and the project's row model_sensitivity and its planted fault read that bench. Most of the error
-is the law's residual, which the held output carries almost one for one because double sampling cancels VREF
-but not the source-gate voltage. At tt and ss_cold the model lies 10 to 13 mV above the transistors from 20 pA
-to 200 pA and up to 12 mV below them from 5 nA to 50 nA. At ff_hot it lies up to 13 mV below them from 10 nA to
-50 nA.
+(50 s at tt), and the project's row model_sensitivity reads that bench. Most of the error is the law's residual,
+which the held output carries almost one for one because double sampling cancels VREF but not the source-gate
+voltage. At tt the model lies up to 12.5 mV above the transistors from 50 pA to 500 pA and up to 12.2 mV below
+them from 5 nA to 50 nA, at ss_cold up to 13.8 mV above them from 20 pA to 200 pA, and at ff_hot up to 12.7 mV
+below them from 10 nA to 50 nA.
 
 Command-line use
 ----------------

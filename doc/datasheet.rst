@@ -233,9 +233,9 @@ lasts 19.5 clocks and closes half a clock before the edge that starts the next s
 Transfer
 --------
 
-Below the knee the pixel integrates linearly on FD (about 27 fF with the 20 fF photodiode), and the output
+Below the knee the pixel integrates linearly on FD (about 26 fF with the 20 fF photodiode), and the output
 rises by about 30 mV per pA at tt. Above the knee FD settles on the feedback transistor's logarithmic level,
-and the output rises by 110 to 135 mV per decade between 1 and 10 nA and by 120 to 165 mV per decade between 10
+and the output rises by 110 to 135 mV per decade between 1 and 10 nA and by 121 to 162 mV per decade between 10
 and 100 nA over the corners. The feedback transistor works near threshold, so its slope is steeper than the 65
 to 100 mV per decade that the specification describes; a device in weak inversion would spread its level over
 the corners by more than the window between the DAC's lowest tap at ff_hot and the select clip at ss_cold (see
@@ -261,7 +261,7 @@ After each search the reference pixel, still at 1 nA, is reset with the amplifie
 clocks until FD has settled on its logarithmic level, and is sampled. out holds that level, the log reference,
 while reference_valid is high. The main pixel at 1 nA then reads the same output except for the mismatch of the
 two pixels, so the ISP can place each pixel's output on the chip's present logarithmic curve. The log reference
-follows temperature (from 1.009 V at -40 C to 0.869 V at 85 C at tt on the model, doc/record_temperature.rst),
+follows temperature (from 1.008 V at -40 C to 0.873 V at 85 C at tt on the model, doc/record_temperature.rst),
 which is the shift that it is there to report.
 
 Calibration
@@ -301,8 +301,10 @@ Layout
 ------
 
 The pixel and cds_amp are drawn by Magic Tcl scripts from the kit's device generators (layout/pixel.tcl,
-layout/cds_amp.tcl). The pixel holds its reset and feedback devices in one n-well at VREF, the native follower in
-the substrate, and the select in an isolated p-well tied to col inside a deep n-well. In cds_amp, C1 and C2 are
+layout/cds_amp.tcl). The pixel holds its reset and feedback devices in one n-well at VREF, each pair with its two
+fingers on one drain at FD, the native follower in the substrate, and the select in an isolated p-well tied to col
+inside a deep n-well. A metal-1 line from row_driver beside the FD bar couples 0.67 fF onto FD in antiphase with
+the reset gate, which takes back the reset devices' charge at release. In cds_amp, C1 and C2 are
 eight 7.75 um cap_mim_m3_1 units placed ABBA over BAAB inside a ring of dummy units, with the switches and the
 OTA below. Both pass DRC and LVS in their own configurations (signoff/pixel.toml, signoff/cds_amp.toml), and
 every column bench simulates their extracted netlists.
@@ -325,7 +327,7 @@ and use.
 Results
 -------
 
-Every figure of this section comes from the ``.ci/run`` made on a clean clone of commit 3dc1b26 with an empty
+Every figure of this section comes from the ``.ci/run`` made on a clean clone of commit 3631452 with an empty
 HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
 every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors
 and capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and
@@ -350,56 +352,61 @@ other cells from their schematics, and those of the model from the model bench.
      - ss_cold
      - ff_hot
    * - slope from 1 to 10 nA (transistors, mV per decade)
-     - 130.1
-     - 110.2
-     - 134.9
+     - 130.2
+     - 110.3
+     - 135.0
    * - slope from 10 to 100 nA (transistors, mV per decade)
-     - 146.2
-     - 120.7
-     - 161.9
+     - 146.4
+     - 120.9
+     - 162.1
    * - sensitivity from 1 to 5 pA (transistors, mV/pA)
-     - 30.1
-     - 29.4
-     - 17.9
+     - 29.9
+     - 31.2
+     - 25.0
    * - knee over 1 ms (model, pA)
-     - 9.4
-     - 11.4
-     - 7.5
-   * - log reference at the end of its hold (transistors, V)
-     - 0.928
-     - 0.958
-     - 0.928
+     - 6.7
+     - 9.1
+     - 4.6
+   * - dark output less VCM (transistors, mV)
+     - -0.11
+     - 1.97
+     - 0.26
+   * - log reference held after each search (transistors, V)
+     - 0.927
+     - 0.957
+     - 0.923
    * - change of the held log reference over its hold (mV)
-     - 0.86
-     - 0.75
-     - 5.04
-   * - held output during the blanking search, largest change at its six strobes (mV)
-     - 0.81
-     - 0.91
-     - 1.39
+     - 0.24
+     - 0.24
+     - 0.58
+   * - change of the held main sample over the blanking search (mV)
+     - 0.33
+     - 0.27
+     - 0.37
    * - searched code, power-up and blanking (ideal code)
      - 27, 27 (27)
      - 50, 50 (50)
      - 9, 9 (9)
    * - supply power (uW)
-     - 66.6
-     - 60.6
-     - 75.4
+     - 66.5
+     - 60.5
+     - 74.3
    * - FD capacitance with the 20 fF photodiode (fF)
-     - 27.3
-     - 27.3
-     - 27.1
+     - 26.2
+     - 26.3
+     - 26.1
+   * - fitted feedback law: I_s (nA), V_t (V), n (model)
+     - 48.1, 0.877, 1.67
+     - 72.2, 1.026, 2.01
+     - 39.3, 0.760, 1.50
 
 The stretch row log_slope (65 to 100 mV per decade from 1 to 10 nA) is missed at every corner, for the reason
-given under Transfer. The sensitivity at ff_hot is low because the knee lies at 7.5 pA there, and the
-specification holds sensitivity at tt only. The dark output lies 56.3 mV under VCM on average over the 30 dark
-samples: FD steps up by about 56 mV when the reset is released, after the reset level has been sampled. The
-step is common to every frame and to the log reference. Over the 30 mismatch samples of the calibration bench
-the searched code lay up to 2 codes from the ideal code of the same sample, which is taken with an ideal
-comparator, while the reference column stayed within 24.5 mV of the target (row reference_mismatch). The log
-reference's change over its hold at ff_hot is leakage on the amplifier's summing node at 85 C, and most of the
-blanking deviation is col's swing during the search, coupled through about 1 fF of extracted wiring to the input
-side of C1.
+given under Transfer. The specification holds sensitivity at tt only. At ff_hot it is 25.0 mV/pA, against 17.9
+before the reset's release was compensated, because FD no longer relaxes back during the frame (dark_drift
+1.1 mV at ff_hot). The knee lies at 4.6 pA there. Over the 30 mismatch samples of the calibration bench the
+searched code lay at most 1 code from the ideal code of the same sample, which is taken with an ideal
+comparator, and the reference column stayed within 12.5 mV of the target. The comparator's input-referred
+offset over its own 30 samples has a sigma of 2.59 mV, with 0.79 mV of kickback on col.
 
 .. list-table:: CPU time of each bench in that run (s); mismatch benches give the mean of their 30 samples
    :header-rows: 1
@@ -411,19 +418,19 @@ side of C1.
      - ff_hot
      - samples
    * - column
-     - 86
-     - 113
-     - 89
+     - 114
+     - 148
+     - 117
      -
    * - transfer
-     - 441
-     - 408
-     - 414
+     - 440
+     - 438
+     - 437
      -
    * - model (fits, model run and transfer deck)
-     - 498
-     - 498
-     - 510
+     - 483
+     - 448
+     - 438
      -
    * - model_alone
      - 50
@@ -431,55 +438,60 @@ side of C1.
      -
      -
    * - calibration
-     - 64
-     - 91
-     - 54
-     - 70
+     - 72
+     - 106
+     - 59
+     - 72
    * - dark
-     -
-     -
-     -
-     - 29
+     - 25
+     - 26
+     - 26
+     - 35
    * - fpn
      -
      -
      -
-     - 31
+     - 29
    * - log_reference
-     - 32
-     - 30
-     - 30
-     - 33
+     - 25
+     - 44
+     - 28
+     - 29
+   * - comparator_decision
+     -
+     -
+     -
+     - 18
    * - vref_load
-     - 215
-     - 221
-     - 215
+     - 208
+     - 206
+     - 192
      -
    * - pixel_loop
-     - 66
-     - 102
-     - 69
+     - 44
+     - 97
+     - 33
      -
    * - noise (at 85 C)
-     - 4
-     - 5
-     - 4
+     - 3
+     - 7
+     - 3
      -
    * - vref_loop
-     - 5
-     - 5
-     - 4
+     - 3
+     - 6
+     - 3
      -
    * - ota_loop, pixel_levels
+     - 4
+     - 5
      - 3
-     - 3
-     - 2
      -
    * - flow (on two cores)
-     - 144
+     - 174
      -
      -
      -
 
-The whole ``.ci/run`` took 23 min 24 s on 8 cores. The logic bench, which has no corners, took about 30 s in
-Icarus.
+The whole ``.ci/run`` took 24 min 49 s on 8 cores, of which the column's specification took 21 min 41 s. The
+logic bench, which has no corners, ran once in Icarus.

@@ -352,7 +352,8 @@ Whole CI run over 30 minutes again
    tree on code3 to code5 in place of the row decoder and its switches, and the true bits come from the
    code pins. The DAC has 138 transistors, the fpn deck takes 24.7 s at tt with the same 557.24 mV, and the
    dac_codes bench reads the same taps, with the largest step settling in 2.05 us at ss_cold against 1.07 us
-   (schematic DAC, nominal). A search bit lasts three clocks (30 us).
+   (schematic DAC, nominal). A search bit lasts three clocks (30 us). The next clean-clone run, on commit
+   3631452, took 24 min 49 s, 21 min 41 s of it in the column's specification, with every row met.
 
 Planted follower fault passed the model's sensitivity
    The CI run on the release-step pixel failed its faults check: the planted 11 um follower took the model's

@@ -8,10 +8,8 @@ which includes ``signoff/column.toml`` and adds them, and each run was made as::
 
    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH_CORNER
 
-The pixel and cds_amp are simulated from their extracted layouts, every other cell from its schematic. The
-pixel_levels, comparator_decision and dac_codes runs were made on the circuits of commit 3dede6a, the others
-on those of commit fa86447. The two commits differ only in column_bias's buffer leg and the VREF buffer, which
-none of the first three benches contains.
+The pixel and cds_amp are simulated from their extracted layouts, every other cell from its schematic. Every run
+was made on the circuits of commit 2e06d01.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -53,41 +51,41 @@ Every block kept working at every crossing, and the rows of ``signoff/column.tom
      - ff_hot_low_vdd
      - ff_hot_high_rc
      - ss_hot_low_vdd
-   * - pixel, pixel_levels: select clip margin (mV, row at least 50)
-     - 97.2
+   * - pixel, pixel_levels: select clip margin after release (mV, row at least 50)
+     - 98.6
      - 357.1
-     - 525.1
-     - 348.1
+     - 523.6
+     - 348.4
    * - pixel, pixel_levels: codes to spare below the search
      - 50.2
      - 20.6
      - 9.6
-     - 23.3
+     - 23.4
    * - pixel, pixel_levels: codes to spare above the search
      - 12.8
      - 42.4
      - 53.4
-     - 39.7
+     - 39.6
    * - pixel, pixel_levels: FD capacitance (fF)
-     - 27.3
-     - 27.1
-     - 27.1
-     - 27.7
+     - 26.3
+     - 26.1
+     - 26.1
+     - 26.4
    * - comparator, comparator_decision: offset without mismatch (mV)
      - -0.005
-     - 0.024
-     - 0.044
-     - 0.005
+     - -0.005
+     - -0.005
+     - -0.005
    * - comparator, comparator_decision: decision time at 1 mV (ns)
-     - 77.5
-     - 58.0
-     - 44.9
-     - 81.1
-   * - comparator, comparator_decision: kickback while the decision is open (mV)
-     - 0.47
-     - 1.10
-     - 1.40
+     - 71.0
+     - 59.8
+     - 46.6
+     - 79.0
+   * - comparator, comparator_decision: kickback on col (mV)
      - 0.80
+     - 0.78
+     - 0.91
+     - 0.78
    * - comparator, comparator_decision: wrong decisions
      - 0
      - 0
@@ -104,15 +102,15 @@ Every block kept working at every crossing, and the rows of ``signoff/column.tom
      - 0.0005
      - 0.0001
    * - dac, dac_codes: settling (us)
-     - 0.80
-     - 0.72
-     - 0.85
-     - 0.75
+     - 1.41
+     - 1.01
+     - 1.27
+     - 1.36
    * - vref_buffer, vref_loop: phase margin (deg, row at least 60)
      - 86.6
      - 80.6
-     - 80.4
-     - 82.2
+     - 80.3
+     - 82.1
    * - vref_buffer, vref_loop: droop from no light to 2 uA (mV)
      - 0.17
      - 0.46
@@ -124,22 +122,22 @@ Every block kept working at every crossing, and the rows of ``signoff/column.tom
      - 0.75
      - 0.52
    * - cds_amp, cds_amp_step: gain (row 0.99 to 1.01)
-     - 0.9977
-     - 0.9980
-     - 0.9985
-     - 0.9986
+     - 0.9972
+     - 0.9970
+     - 0.9976
+     - 0.9976
    * - cds_amp, cds_amp_step: offset (mV)
      - 0.24
-     - 0.04
-     - 0.15
-     - -0.18
+     - -0.20
+     - -0.51
+     - -0.27
    * - ota, ota_loop: phase margin (deg, row at least 60)
-     - 85.9
-     - 83.3
-     - 85.5
-     - 79.8
+     - 86.3
+     - 83.4
+     - 85.6
+     - 80.5
    * - ota, ota_loop: open-loop gain (dB)
-     - 75.4
+     - 75.3
      - 64.9
      - 69.0
      - 72.5

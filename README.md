@@ -197,7 +197,7 @@ set the worst setup slack. The figures below come from the flow bench of the run
 | detailed-route and antenna violations | 0 |
 | cells, fill excluded | 337, of which 99 are tap cells |
 | die | 94.2 um x 94.2 um, 8876 um2 |
-| CPU time of the bench | 144 s, with the flow on 2 cores |
+| CPU time of the bench | 174 s, with the flow on 2 cores |
 
 ## Layout
 

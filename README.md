@@ -296,7 +296,7 @@ figures come from the extracted pixel and cds_amp with the other cells from thei
 
 ## Release
 
-`signoff run --release` was run on each configuration in the clean clone of commit 3dc1b26, after its `.ci/run`.
+`signoff run --release` was run on each configuration in the clean clone of commit 3631452, after its `.ci/run`.
 Their last lines were:
 
 ```

@@ -101,8 +101,7 @@ def hold_windows(lines):
     return {key: windows[key][2] for key in HOLD_WINDOWS}
 
 
-def hold_droop(lines):
-    excursions = hold_windows(lines)
+def hold_droop(excursions):
     worst = max(excursions, key=excursions.get)
     return excursions[worst], worst
 
@@ -136,9 +135,10 @@ def column(root, header, netlist, folder, target):
     strobe_times(lines)
     report = {'ideal_code': ideal}
     report.update(found)
-    for (kind, index), excursion in hold_windows(lines).items():
+    excursions = hold_windows(lines)
+    for (kind, index), excursion in excursions.items():
         report['hold_%s_%d_mv' % (kind, index)] = round(excursion, 4)
-    report['hold_droop_mv'] = round(hold_droop(lines)[0], 4)
+    report['hold_droop_mv'] = round(hold_droop(excursions)[0], 4)
     report['powerup_code_error_lsb'] = abs(round(found['code_powerup']) - ideal)
     report['blanking_code_error_lsb'] = abs(round(found['code_blanking']) - ideal)
 

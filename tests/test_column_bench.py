@@ -176,14 +176,16 @@ def window_lines(excursions=(0.3, 0.2, 0.3, 0.1)):
 
 
 def test_hold_droop_known_answer():
-    droop, worst = column_bench.hold_droop(window_lines((0.31, 0.12, 0.2, 0.05)))
+    droop, worst = column_bench.hold_droop(column_bench.hold_windows(window_lines((0.31, 0.12, 0.2, 0.05))))
     assert droop == pytest.approx(0.31, abs=1e-6)
     assert worst == ('reference', 1)
 
 
 def test_hold_droop_takes_the_worst_window_in_either_order():
-    assert column_bench.hold_droop(window_lines((0.2, 0.1, 0.3, 0.9))) == (pytest.approx(0.9, abs=1e-6), ('main', 2))
-    assert column_bench.hold_droop(window_lines((0.9, 0.1, 0.3, 0.2))) == (pytest.approx(0.9, abs=1e-6), ('reference', 1))
+    late = column_bench.hold_windows(window_lines((0.2, 0.1, 0.3, 0.9)))
+    early = column_bench.hold_windows(window_lines((0.9, 0.1, 0.3, 0.2)))
+    assert column_bench.hold_droop(late) == (pytest.approx(0.9, abs=1e-6), ('main', 2))
+    assert column_bench.hold_droop(early) == (pytest.approx(0.9, abs=1e-6), ('reference', 1))
 
 
 def test_hold_droop_is_max_less_min():
@@ -196,7 +198,7 @@ def test_missing_hold_window_fails():
     lines = window_lines()
     del lines[3]
     with pytest.raises(column_bench.BenchError, match='main 2'):
-        column_bench.hold_droop(lines)
+        column_bench.hold_droop(column_bench.hold_windows(lines))
 
 
 def test_garbled_hold_window_fails():

@@ -361,3 +361,10 @@ Planted follower fault passed the model's sensitivity
    the specification's 25 mV/pA. The wider follower also needs less gate-source voltage, so the column's
    dark level at ss_cold rises to 24.3 mV under the select clip (pixel_levels, against at least 50 mV), and
    the fault is now judged by select_clip_margin. It still moves the model's C_FD and sensitivity.
+
+Model run stopped where the pixel has no knee
+   With the device law, the transfer record's run at ss_hot_low_vdd stopped with "the model has no knee". The
+   release step there is -0.7 mV, and at 85 C the feedback's channel and its n-well junction carry about as
+   much as the linear ramp of a picoampere, so the ramp lies under the logarithmic level at every current.
+   The model reports a knee of 0 in that case, the model bench takes it, and the records list it as a fault
+   of that corner instead of losing the corner's transfer curve.

@@ -35,8 +35,8 @@ proc pin {name index layer x1 y1 x2 y2} {
 set top {0 0}
 set reset {0 0}
 set feedback {2.8 0}
-set follower {0.5 -4.3}
-set select {6.27 -13.385}
+set follower {0.5 -5.8}
+set select {6.27 -15.885}
 
 # reset and feedback in one n-well at vref
 # The two reset fingers share their drain on fd. The generator contacts them at opposite ends, so the
@@ -73,47 +73,47 @@ rect m1 $reset -0.2 3.205 1.19 3.435
 rect m1 $top -0.4 -0.63 6.76 -0.40
 
 # follower in the substrate
-place mfollower nfet_03v3_nvt $follower w 1 l 0.9 nf 1 botc 0
-rect m1 $follower 1.115 1.815 1.415 3.53
-mcon $follower -0.085 1.0 0.085 1.4
+place mfollower nfet_03v3_nvt $follower w 2.5 l 0.9 nf 1 botc 0
+rect m1 $follower 1.115 3.315 1.415 5.03
+mcon $follower -0.085 2.5 0.085 2.9
 
 # select in an isolated p-well, inside a deep n-well ringed at vdd
-area $top 4.5 -15.1 11.1 -5.1
+area $top 4.5 -17.6 11.1 -5.1
 sky130::deep_nwell_draw
-place mselect nfet_01v8 $select w 5 l 0.15 nf 4
+place mselect nfet_01v8 $select w 7.5 l 0.15 nf 4
 
 # select gate
 # The generator contacts the fingers alternately at the bottom and the top.
 rect m1 $select -0.1 0.395 1.915 0.625
-rect m1 $select -0.1 5.945 2.395 6.175
-rect m1 $select -0.1 0.395 0.13 6.175
+rect m1 $select -0.1 8.445 2.395 8.675
+rect m1 $select -0.1 0.395 0.13 8.675
 
 # follower output
 rect m1 $follower 1.745 -0.7 1.975 0.655
 via1 $follower 1.86 -0.57
-via1 $select 1.05 4.785
-via1 $select 2.01 4.785
+via1 $select 1.05 7.285
+via1 $select 2.01 7.285
 rect m2 $top 2.23 -8.73 2.49 -4.74
 rect m2 $top 2.23 -8.73 8.41 -8.47
 
 # col, select sources and p-well
 foreach x {0.57 1.53 2.49} {
-    via1 $select $x 1.785
+    via1 $select $x 4.285
 }
 rect m2 $top 6.71 -11.73 11.8 -11.47
-rect m1 $select 2.375 3.0 3.175 3.3
-mcon $select 2.975 3.0 3.145 3.3
+rect m1 $select 2.375 5.5 3.175 5.8
+mcon $select 2.975 5.5 3.145 5.8
 
 # vdd, follower drain and deep n-well ring
-rect m1 $follower 0.555 -1.3 0.785 0.655
-rect m1 $top 1.055 -5.6 4.6 -5.37
-mcon $top 4.385 -5.6 4.555 -5.37
+rect m1 $follower 0.555 -1.6 0.785 0.655
+rect m1 $top 1.055 -7.3 4.6 -7.07
+mcon $top 4.385 -7.3 4.555 -7.07
 
 # vref tap
 mcon $top 5.0 3.765 5.4 3.935
 
 # ports
-pin vdd 1 m1 1.055 -5.6 1.6 -5.37
+pin vdd 1 m1 1.055 -7.3 1.6 -7.07
 pin vss 2 m1 -0.4 -3.3 0.585 -3.0
 pin vref 3 m1 4.94 3.735 5.46 3.965
 pin fd 4 m1 2.5 -1.0 3.0 -0.77

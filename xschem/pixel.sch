@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l10 lab=feedback}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l11 lab=fd}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l12 lab=vref}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 700 0 0 {name=Mfollower
-W=1
+W=2.5
 L=0.9
 nf=1
 mult=1
@@ -108,9 +108,9 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l22 lab=fd}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l23 lab=follower}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l24 lab=vss}
-T {narrow and at the longest bin so its gate-source voltage (0.17 to 0.31 V at 4 uA) keeps the reset level under the select clip} 40 640 0 0 0.2 0.2 {}
+T {at the longest bin, 2.5 um wide for the knee margin at 85 C (0.13 to 0.31 V of gate-source voltage at 4 uA) and for the fixed pattern; wider lifts the reset level into the select clip at ss cold} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Mselect0
-W=5
+W=7.5
 L=0.15
 nf=1
 mult=1
@@ -127,9 +127,9 @@ C {devices/lab_pin.sym} 420 670 0 1 {name=l25 lab=follower}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l26 lab=select_gate}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l27 lab=col}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l28 lab=col}
-T {four 5 um fingers in an isolated p-well with the body on col, so it clips above the reset level at ss cold} 440 640 0 0 0.2 0.2 {}
+T {four 7.5 um fingers in an isolated p-well with the body on col, so it clips 74 mV above the reset level at ss cold} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Mselect1
-W=5
+W=7.5
 L=0.15
 nf=1
 mult=1
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 780 700 0 0 {name=l30 lab=select_gate}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l31 lab=col}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l32 lab=col}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=Mselect2
-W=5
+W=7.5
 L=0.15
 nf=1
 mult=1
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1180 700 0 0 {name=l34 lab=select_gate}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l35 lab=col}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l36 lab=col}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=Mselect3
-W=5
+W=7.5
 L=0.15
 nf=1
 mult=1

@@ -92,7 +92,10 @@ select drawn without its deep n-well (select_clip_margin), one C1 unit wired to 
 follower drawn 11 um wide in the schematic and the layout (select_clip_margin at ss_cold, where the wider
 follower lifts the dark level towards the select's clip; it also takes the model's C_FD from 26.2 to 32.9 fF and
 its sensitivity at tt from 28.3 to 25.4 mV/pA, which still meets model_sensitivity), and az held one clock too
-long, so that the autozero opens after the reset is released (logic_bench).
+long, so that the autozero opens after the reset is released (logic_bench). A fifth, added after that run, wires the
+same C1 unit to C2 in cds_amp's schematic and layout alike, so LVS still matches, and in signoff's fault run of it
+at commit 392a8b9 the model's sensitivity at tt, fitted to the extracted cds_amp, was 17.0 mV/pA against 28.3
+without it (model_sensitivity).
 
 `signoff/pending` is empty. signoff runs only the benches that a row reads, so the block benches `cds_amp_step`
 (in the column's configuration), `dac_codes`, `logic_cosim` and `vref_tracking` did not run in CI, and

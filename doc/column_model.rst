@@ -34,30 +34,37 @@ Each pixel, the main one and its reference twin, has its own FD and the same equ
 Feedback transistor
 -------------------
 
-The feedback transistor follows the EKV interpolation from weak to strong inversion, with its source and n-well
-at VREF and its gate at the follower output:
+The feedback transistor's source-gate voltage, with its source and n-well at VREF and its gate at the follower
+output, is a cubic in the logarithm of its current about 1 nA:
 
 .. math::
 
-   I_{sat} = I_s \ln^2\left(1 + e^{(V_{sg} - V_t)/(2 n U_T)}\right), \qquad
-   V_{sg} = V_t + 2 n U_T \ln\left(e^{\sqrt{I/I_s}} - 1\right)
+   V_{sg} = V_1 + U_T \left(n \ell + \frac{m}{2} \ell^2 + \frac{q}{3} \ell^3\right), \qquad
+   \ell = \ln\frac{I_{sat}}{I_1}
 
-The second form gives the settled source-gate voltage at a photocurrent, which the settled levels, the ideal
-code and the knee use. Well below I_s the current grows a decade for every n U_T ln 10 of source-gate voltage,
-and well above it the law becomes the square law.
+so its slope factor, the source-gate voltage per neper of current over U_T, is n + m l + q l^2. It rises with
+the current as the device leaves weak inversion and its mobility falls, from about 1.2 at 1 pA to 2.7 at 100 nA
+at tt. Outside the fitted currents the slope factor is held at the nearer end's, so the law goes on as a
+straight line in l. The model reads it both ways: the settled source-gate voltage at a photocurrent, for the
+ideal code, and the current at a source-gate voltage, by Newton's method kept inside a bracket,
+for the integration.
 
 ==========  ==============================  =============================================================
 symbol      parameter                       meaning
 ==========  ==============================  =============================================================
-I_s         ``FEEDBACK_SPECIFIC_CURRENT``   specific current, where weak and strong inversion meet (A)
-V_t         ``FEEDBACK_THRESHOLD``          threshold, the magnitude of the source-gate voltage (V)
-n           ``FEEDBACK_SLOPE``              slope factor
+I_1         ``FEEDBACK_CURRENT``            current of the law's origin, 1 nA (A)
+V_1         ``FEEDBACK_VOLTAGE``            source-gate voltage at I_1 (V)
+n           ``FEEDBACK_SLOPE``              slope factor at I_1
+m           ``FEEDBACK_SLOPE_RISE``         rise of the slope factor per neper of current
+q           ``FEEDBACK_SLOPE_CURVATURE``    curvature of the slope factor per neper squared
+..          ``FEEDBACK_LOW_CURRENT``,       the fitted range, outside which the slope factor is held (A)
+            ``FEEDBACK_HIGH_CURRENT``
 U_T         ``TEMPERATURE``                 thermal voltage kT/q at the model's temperature
 V_sg        VREF less the follower output   source-gate voltage (V)
 ==========  ==============================  =============================================================
 
-The three parameters are fitted at the corner (see below), and U_T follows ``TEMPERATURE``. Between the fitted
-points the law is smooth, so exposures and photocurrents off the bench's grid need no table.
+V_1, n, m and q are fitted at the corner (see below), and U_T follows ``TEMPERATURE``. The law is smooth between
+the fitted points, so exposures and photocurrents off the bench's grid need no table.
 
 Integration
 -----------
@@ -93,9 +100,9 @@ function                             result
 ===================================  ==========================================================================
 ``settled_reference_column(code)``   settled column of the reference pixel at its photocurrent, at that code
 ``ideal_code()``                     largest code whose settled reference column lies below vtarget, else 0
-``knee_current(integration_time)``   photocurrent whose linear ramp over the integration time, from the
-                                     released reset level, just reaches its settled logarithmic level, or 0
-                                     where the ramp lies under that level at every current
+``knee_current(integration_time)``   photocurrent where the gain of FD integrated over the integration time,
+                                     from the released reset level, falls to half its gain in the dark, or
+                                     0 where no current from 1 fA to 100 nA does
 ===================================  ==========================================================================
 
 Parameters and their block benches
@@ -124,11 +131,12 @@ The fits fail, and the bench with them, when a deck prints an error or leaves ou
 longer holds FD between ground and VREF at 100 nA, when a DAC tap lies more than 2 mV from its ratio, or when
 the amplifier's gain is not positive and linear to 2 mV. The feedback law is a least-squares fit of the
 source-gate voltage over the pixel bench's points where FD settles between ground and VREF, with the well
-current and the drain term taken out of each photocurrent. Points with FD within 3 U_T of VREF are left out,
-because their channel current is a small difference of the photocurrent and the well current. Once I_s is held
-the law is linear in V_t and n, so each trial I_s is a line fit, and I_s is scanned from 1 fA to 10 mA and then
-refined by golden section. The fit fails with fewer than four points, with the best I_s at either end of the
-scan, or with n outside 1 to 4. The well current is the current into FD from 2 U_T above VREF up to the release
+current and the drain term taken out of each photocurrent, over the transfer sweep's currents from 1 pA to
+100 nA. Above 100 nA the feedback carries no frame of the sweep, and its bend there would cost accuracy below.
+Points with FD within 3 U_T of VREF are left out, because their channel current is a small difference of the
+photocurrent and the well current. The law is linear in V_1, n, m and q, so the fit is one linear least-squares
+solution. It fails with fewer than six points, with two points at one current, or with a slope factor outside 1
+to 5 anywhere in the fitted range, where the law would no longer rise with the current. The well current is the current into FD from 2 U_T above VREF up to the release
 step, less the channel of a first fit of the law that leaves the well current out.
 
 Model bench
@@ -152,44 +160,48 @@ log_reference_v              the model's log reference, held after the power-up 
 log_reference_error_mv       the model's held output at 1 nA less its log reference
 code, ideal_code             the model's searched code and its ideal code
 c_fd_ff, well_leakage_fa     the fitted C_FD and well current
-feedback_specific_na         the fitted I_s, in nA
-feedback_threshold_v         the fitted V_t
+feedback_voltage_v           the fitted V_1
 feedback_slope               the fitted n
-feedback_residual_mv         largest residual of the law's source-gate voltage over the fitted points
+feedback_slope_rise          the fitted m
+feedback_slope_curvature     the fitted q
+feedback_residual_mv         largest residual of the law's source-gate voltage over the fitted points, apart
+                             from error_mv
 follower_residual_mv         largest residual of the column's line fit
 cpu_s                        CPU time of the bench and everything it ran
 ===========================  ===============================================================================
 
-These figures come from the bench ``model`` in the closing ``.ci/run`` named in the README (commit 3631452),
-with the extracted pixel and cds_amp and the other cells from their schematics.
+These figures come from the bench ``model`` run by ``signoff sim signoff/column.toml model --corner
+tt,ss_cold,ff_hot`` and ``signoff sim benches/crossings.toml model --corner ss_hot_low_vdd``, on the circuits of
+commit 63b36ab and this model, with the extracted pixel and cds_amp and the other cells from their schematics.
 
-============================  ========  ========  ========
-figure                        tt        ss_cold   ff_hot
-============================  ========  ========  ========
-error_mv                      12.53     13.78     12.69
-sensitivity_mv_per_pa         28.34     30.88     23.49
-slope_1n_10n_mv               113.4     103.4     123.4
-slope_10n_100n_mv             148.3     129.2     165.6
-knee_pa                       6.74      9.10      4.64
-log_reference_v               0.9337    0.9575    0.9252
-log_reference_error_mv        0         0         0.04
-code (ideal)                  27 (27)   50 (50)   10 (10)
-c_fd_ff                       26.21     26.28     26.13
-well_leakage_fa               0         0         129
-feedback_specific_na          48.14     72.19     39.27
-feedback_threshold_v          0.8766    1.0262    0.7599
-feedback_slope                1.672     2.015     1.504
-feedback_residual_mv          17.3      17.4      8.0
-follower_residual_mv          1.9       1.3       2.3
-cpu_s                         483       448       438
-============================  ========  ========  ========
+============================  ========  ========  ========  ==============
+figure                        tt        ss_cold   ff_hot    ss 1.71 V 85 C
+============================  ========  ========  ========  ==============
+error_mv                      3.54      7.95      4.33      4.45
+sensitivity_mv_per_pa         30.24     30.56     28.04     25.06
+slope_1n_10n_mv               127.2     113.3     132.8     137.9
+slope_10n_100n_mv             148.5     116.1     164.0     169.5
+knee_pa                       9.73      11.62     9.12      7.44
+log_reference_v               0.9905    1.0177    0.9856    0.8923
+log_reference_error_mv        0         0         0.04      0.04
+code (ideal)                  27 (27)   49 (49)   9 (9)     23 (23)
+c_fd_ff                       27.26     27.28     27.18     27.35
+well_leakage_fa               0.58      0.02      149.9     140.5
+feedback_voltage_v            0.7082    0.8564    0.5919    0.6169
+feedback_slope                1.976     2.389     1.702     1.767
+feedback_slope_rise           0.1385    0.0830    0.1283    0.1357
+feedback_slope_curvature      0.0040    -0.0122   0.0138    0.0129
+feedback_residual_mv          2.2       3.4       1.5       2.0
+follower_residual_mv          2.0       3.3       2.3       2.2
+cpu_s                         274       279       265       264
+============================  ========  ========  ========  ==============
 
 Most of the CPU time is the transfer deck. The bench ``model_alone`` runs the same fit and model without it
-(50 s at tt), and the project's row model_sensitivity reads that bench. Most of the error is the law's residual,
-which the held output carries almost one for one because double sampling cancels VREF but not the source-gate
-voltage. At tt the model lies up to 12.5 mV above the transistors from 50 pA to 500 pA and up to 12.2 mV below
-them from 5 nA to 50 nA, at ss_cold up to 13.8 mV above them from 20 pA to 200 pA, and at ff_hot up to 12.7 mV
-below them from 10 nA to 50 nA.
+(30 s at tt), and the project's row model_sensitivity reads that bench. The held output carries the law's
+residual almost one for one, because double sampling cancels VREF but not the source-gate voltage. At tt the
+model lies within 3.6 mV of the transistors at every point. At ss_cold it lies above them at every point from
+1 pA to 100 nA, by up to 7.9 mV at 20 nA and 7.6 mV at 50 pA, where the law's residual is 3.4 mV and the
+follower line's 3.3 mV.
 
 Command-line use
 ----------------
@@ -214,5 +226,4 @@ The model has no noise and no mismatch. VREF follows the code at once, the compa
 held output changes only with the column's coupling. FD has no junction to ground, so above about 500 nA it
 falls without limit while the column stays on its floor, which keeps out saturated. The feedback law depends
 on the source-gate voltage alone, so the feedback transistor's drain voltage acts only through the drain term.
-Its slope per decade rises faster with current than the narrow feedback device's does (81 to 147 mV a decade from
-1 pA to 100 nA at tt), so three parameters leave a residual of up to about 17 mV, which the held output shows.
+Above 100 nA the law goes on with the slope factor that it has at 100 nA, which is not fitted there.

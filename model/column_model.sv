@@ -7,34 +7,38 @@ module column_model #(
     parameter real TIME_STEP = 100e-9,
 
     // pixel
-    parameter real C_FD = 27.32e-15,
-    parameter real RESET_RESISTANCE = 1604.0,
-    parameter real RELEASE_STEP = 0.0705,
-    parameter real WELL_LEAKAGE = 0.0,
-    parameter real FOLLOWER_GAIN = 0.8259,
-    parameter real FOLLOWER_OFFSET = -0.0791,
-    parameter real COL_GAIN = 0.8253,
-    parameter real COL_OFFSET = -0.0790,
-    parameter real COL_FLOOR = 0.008,
-    parameter real COL_CLIP = 1.207,
+    parameter real C_FD = 27.26e-15,
+    parameter real RESET_RESISTANCE = 1604.7,
+    parameter real RELEASE_STEP = 0.000616,
+    parameter real WELL_LEAKAGE = 5.75e-16,
+    parameter real FOLLOWER_GAIN = 0.8325,
+    parameter real FOLLOWER_OFFSET = -0.0232,
+    parameter real COL_GAIN = 0.8321,
+    parameter real COL_OFFSET = -0.0231,
+    parameter real COL_FLOOR = 0.0180,
+    parameter real COL_CLIP = 1.2489,
 
     // feedback transistor
-    parameter real FEEDBACK_SPECIFIC_CURRENT = 48.18e-9,
-    parameter real FEEDBACK_THRESHOLD = 0.8767,
-    parameter real FEEDBACK_SLOPE = 1.6726,
+    parameter real FEEDBACK_CURRENT = 1e-9,
+    parameter real FEEDBACK_VOLTAGE = 0.7082,
+    parameter real FEEDBACK_SLOPE = 1.9761,
+    parameter real FEEDBACK_SLOPE_RISE = 0.1385,
+    parameter real FEEDBACK_SLOPE_CURVATURE = 0.00395,
+    parameter real FEEDBACK_LOW_CURRENT = 1e-12,
+    parameter real FEEDBACK_HIGH_CURRENT = 1e-7,
 
     // amplifier
     parameter real COMMON_MODE = 0.5,
-    parameter real AMPLIFIER_GAIN = 0.998,
-    parameter real AMPLIFIER_OFFSET = -0.27e-3,
-    parameter real HOLD_STEP = 0.83e-3,
-    parameter real HOLD_COUPLING = -1.9e-3,
+    parameter real AMPLIFIER_GAIN = 0.9976,
+    parameter real AMPLIFIER_OFFSET = -0.000419,
+    parameter real HOLD_STEP = 0.00115,
+    parameter real HOLD_COUPLING = 0.0,
     parameter real OUT_LOW = 0.0045,
     parameter real OUT_HIGH = 1.8,
 
     // comparator, dac and vref buffer
-    parameter real COMPARATOR_OFFSET = 0.0,
-    parameter real BUFFER_OFFSET = 0.0
+    parameter real COMPARATOR_OFFSET = 4.88e-06,
+    parameter real BUFFER_OFFSET = -1.16e-05
 ) (
     input  real        photocurrent,
     input  real        reference_photocurrent,
@@ -52,6 +56,8 @@ module column_model #(
 );
 
   localparam real THERMAL_VOLTAGE = 8.617333e-5 * (TEMPERATURE + 273.15);
+  localparam real LOW_LEVEL = $ln(FEEDBACK_LOW_CURRENT / FEEDBACK_CURRENT);
+  localparam real HIGH_LEVEL = $ln(FEEDBACK_HIGH_CURRENT / FEEDBACK_CURRENT);
 
   // levels
   real vref;
@@ -76,34 +82,53 @@ module column_model #(
   logic autozero;
   logic sampling;
 
-  function automatic real softplus(input real argument);
-    if (argument > 40.0) return argument;
-    if (argument < -30.0) return $exp(argument);
-    return $ln(1.0 + $exp(argument));
+  // feedback transistor: V_SG = V_1 + Ut (n l + m l^2/2 + q l^3/3) with l = ln(I_sat/I_1), so its slope factor
+  // n + m l + q l^2 follows the current. Outside the fitted range the slope factor is held at the nearer end.
+  function automatic real slope_factor(input real level);
+    real bounded;
+    bounded = level < LOW_LEVEL ? LOW_LEVEL : level > HIGH_LEVEL ? HIGH_LEVEL : level;
+    return FEEDBACK_SLOPE + FEEDBACK_SLOPE_RISE * bounded + FEEDBACK_SLOPE_CURVATURE * bounded * bounded;
   endfunction
 
-  // feedback transistor from weak to strong inversion: I_sat = I_s ln^2(1 + exp((vsg - V_t)/(2 n Ut)))
-  function automatic real inversion(input real vsg);
-    return (vsg - FEEDBACK_THRESHOLD) / (2.0 * FEEDBACK_SLOPE * THERMAL_VOLTAGE);
+  function automatic real polynomial(input real level);
+    return level * (FEEDBACK_SLOPE + level * (FEEDBACK_SLOPE_RISE / 2.0 + level * FEEDBACK_SLOPE_CURVATURE / 3.0));
   endfunction
 
-  function automatic real saturation_current(input real vsg);
+  // (V_SG - V_1)/Ut
+  function automatic real law_offset(input real level);
+    if (level < LOW_LEVEL) return polynomial(LOW_LEVEL) + slope_factor(LOW_LEVEL) * (level - LOW_LEVEL);
+    if (level > HIGH_LEVEL) return polynomial(HIGH_LEVEL) + slope_factor(HIGH_LEVEL) * (level - HIGH_LEVEL);
+    return polynomial(level);
+  endfunction
+
+  // l at a source-gate voltage, by Newton's method kept inside its bracket
+  function automatic real feedback_level(input real vsg);
+    real target;
+    real low;
+    real high;
     real level;
-    level = softplus(inversion(vsg));
-    return FEEDBACK_SPECIFIC_CURRENT * level * level;
+    real error;
+    target = (vsg - FEEDBACK_VOLTAGE) / THERMAL_VOLTAGE;
+    if (target <= polynomial(LOW_LEVEL))
+      return LOW_LEVEL + (target - polynomial(LOW_LEVEL)) / slope_factor(LOW_LEVEL);
+    if (target >= polynomial(HIGH_LEVEL))
+      return HIGH_LEVEL + (target - polynomial(HIGH_LEVEL)) / slope_factor(HIGH_LEVEL);
+    low = LOW_LEVEL;
+    high = HIGH_LEVEL;
+    level = low + (high - low) * (target - polynomial(low)) / (polynomial(high) - polynomial(low));
+    repeat (60) begin
+      error = polynomial(level) - target;
+      if (error < 1e-12 && error > -1e-12) break;
+      if (error > 0.0) high = level;
+      else low = level;
+      level = level - error / slope_factor(level);
+      if (level <= low || level >= high) level = (low + high) / 2.0;
+    end
+    return level;
   endfunction
 
-  function automatic real saturation_conductance(input real vsg);
-    return FEEDBACK_SPECIFIC_CURRENT * softplus(inversion(vsg)) / (1.0 + $exp(-inversion(vsg)))
-           / (FEEDBACK_SLOPE * THERMAL_VOLTAGE);
-  endfunction
-
-  // vsg = V_t + 2 n Ut ln(exp(sqrt(I/I_s)) - 1)
   function automatic real settled_vsg(input real current);
-    real root;
-    root = $sqrt((current > 1e-18 ? current : 1e-18) / FEEDBACK_SPECIFIC_CURRENT);
-    if (root < 40.0) root = $ln($exp(root) - 1.0);
-    return FEEDBACK_THRESHOLD + 2.0 * FEEDBACK_SLOPE * THERMAL_VOLTAGE * root;
+    return FEEDBACK_VOLTAGE + THERMAL_VOLTAGE * law_offset($ln((current > 1e-30 ? current : 1e-30) / FEEDBACK_CURRENT));
   endfunction
 
   // follower and select
@@ -127,16 +152,16 @@ module column_model #(
   // Each step is an exponential-Euler step of the linearised equation, because the loop's time constant at
   // 100 nA is about 10 ns, far shorter than the step.
   function automatic real integrate(input real node, input real current, input real step);
-    real vsg;
+    real level;
     real saturation;
     real drain;
     real rate;
     real slope;
-    vsg = vref - follower_level(node);
-    saturation = saturation_current(vsg);
+    level = feedback_level(vref - follower_level(node));
+    saturation = FEEDBACK_CURRENT * $exp(level);
     drain = 1.0 - $exp(-(vref - node) / THERMAL_VOLTAGE);
     rate = ((saturation + WELL_LEAKAGE) * drain - current) / C_FD;
-    slope = -(saturation_conductance(vsg) * drain * FOLLOWER_GAIN
+    slope = -(saturation / (slope_factor(level) * THERMAL_VOLTAGE) * drain * FOLLOWER_GAIN
               + (saturation + WELL_LEAKAGE) * (1.0 - drain) / THERMAL_VOLTAGE) / C_FD;
     if (slope * step > -1e-6) return node + rate * step;
     return node + rate * ($exp(slope * step) - 1.0) / slope;
@@ -166,28 +191,47 @@ module column_model #(
     return 0;
   endfunction
 
-  // The knee is the photocurrent whose linear ramp over the integration time just reaches its logarithmic
-  // level. It is searched down from 1 uA, because the logarithmic level of a tiny current lies above the
-  // released reset level. It is 0 where the ramp lies under that level at every current, which a release step
-  // near zero with the feedback's leakage at 85 C can give.
-  function automatic logic linear_at(input real current, input real integration_time);
-    return vref + RELEASE_STEP - current * integration_time / C_FD > settled_fd(vref, current);
+  // FD at the end of an integration with a steady photocurrent, from the released reset level
+  function automatic real integrated_fd(input real current, input real integration_time);
+    real node;
+    real elapsed;
+    real step;
+    node = vref - current * RESET_RESISTANCE + RELEASE_STEP;
+    elapsed = 0.0;
+    while (elapsed < integration_time) begin
+      step = integration_time - elapsed < TIME_STEP ? integration_time - elapsed : TIME_STEP;
+      node = integrate(node, current, step);
+      elapsed += step;
+    end
+    return node;
   endfunction
 
+  function automatic real integrated_gain(input real current, input real integration_time);
+    return (integrated_fd(current / 1.05, integration_time) - integrated_fd(current * 1.05, integration_time))
+           / (current * (1.05 - 1.0 / 1.05));
+  endfunction
+
+  // The knee is the photocurrent where the gain of the integrated FD falls to half its gain in the dark. The
+  // integrated level is used rather than the settled one, because at 85 C a picoampere settles over more than
+  // a frame. It is searched down from 100 nA, since the model's FD falls without limit above about 500 nA,
+  // and is 0 where no such current lies between 1 fA and 100 nA.
   function automatic real knee_current(input real integration_time);
+    real dark;
     real low;
     real high;
     real middle;
-    high = 1e-6;
-    low  = high;
-    while (low > 1e-16 && !linear_at(low, integration_time)) begin
+    dark = integrated_gain(1e-15, integration_time);
+    high = 100e-9;
+    if (dark <= 0.0 || integrated_gain(high, integration_time) > dark / 2.0) return 0.0;
+    low = high / 2.0;
+    while (low > 1e-15 && integrated_gain(low, integration_time) <= dark / 2.0) begin
       high = low;
-      low  = low / 1.25;
+      low  = low / 2.0;
     end
-    if (low <= 1e-16) return 0.0;
-    repeat (30) begin
+    if (low <= 1e-15) return 0.0;
+    repeat (16) begin
       middle = $sqrt(low * high);
-      if (linear_at(middle, integration_time)) low = middle;
+      if (integrated_gain(middle, integration_time) > dark / 2.0) low = middle;
       else high = middle;
     end
     return $sqrt(low * high);

@@ -18,7 +18,8 @@ MODEL_TIMEOUT = 900
 REFERENCE_CURRENT = 1e-9
 SWEEP_POINTS = 16
 TAPS = 189
-FEEDBACK_LAW = ['FEEDBACK_SPECIFIC_CURRENT', 'FEEDBACK_THRESHOLD', 'FEEDBACK_SLOPE']
+FEEDBACK_LAW = ['FEEDBACK_CURRENT', 'FEEDBACK_VOLTAGE', 'FEEDBACK_SLOPE', 'FEEDBACK_SLOPE_RISE',
+                'FEEDBACK_SLOPE_CURVATURE', 'FEEDBACK_LOW_CURRENT', 'FEEDBACK_HIGH_CURRENT']
 
 
 def grid_current(index):
@@ -111,79 +112,128 @@ def line_fit(points):
     return gain, offset, residual
 
 
-def softplus(argument):
-    if argument > 40:
-        return argument
-    return math.log1p(math.exp(argument))
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise BenchError('singular least-squares system')
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (rows[row][size] - sum(rows[row][index] * result[index] for index in range(row + 1, size))) \
+            / rows[row][row]
+    return result
 
 
-def feedback_current(law, vsg, temperature):
-    """I_s ln^2(1 + exp((vsg - V_t)/(2 n Ut)))"""
-    level = softplus((vsg - law['FEEDBACK_THRESHOLD']) / (2 * law['FEEDBACK_SLOPE'] * thermal_voltage(temperature)))
-    return law['FEEDBACK_SPECIFIC_CURRENT'] * level * level
+def least_squares(columns, values):
+    """Coefficients of the columns (one list per point) that fit the values."""
+    size = len(columns[0])
+    matrix = [[sum(point[row] * point[column] for point in columns) for column in range(size)] for row in range(size)]
+    vector = [sum(point[row] * value for point, value in zip(columns, values)) for row in range(size)]
+    return solve(matrix, vector)
 
 
-def inversion_voltage(current, specific, temperature):
-    """2 Ut ln(exp(sqrt(I/I_s)) - 1), the law's source-gate voltage above V_t over n."""
-    root = math.sqrt(current / specific)
-    return 2 * thermal_voltage(temperature) * (root if root > 40 else math.log(math.expm1(root)))
+# feedback transistor: V_SG = V_1 + Ut (n l + m l^2/2 + q l^3/3) with l = ln(I/I_1), so that its slope factor
+# n + m l + q l^2 follows the current; outside the fitted range the slope factor is held at the nearer end
+
+def law_levels(law):
+    return (math.log(law['FEEDBACK_LOW_CURRENT'] / law['FEEDBACK_CURRENT']),
+            math.log(law['FEEDBACK_HIGH_CURRENT'] / law['FEEDBACK_CURRENT']))
+
+
+def slope_factor(law, level):
+    low, high = law_levels(law)
+    level = min(max(level, low), high)
+    return law['FEEDBACK_SLOPE'] + law['FEEDBACK_SLOPE_RISE'] * level + law['FEEDBACK_SLOPE_CURVATURE'] * level ** 2
+
+
+def polynomial(law, level):
+    return level * (law['FEEDBACK_SLOPE'] + level * (law['FEEDBACK_SLOPE_RISE'] / 2
+                                                      + level * law['FEEDBACK_SLOPE_CURVATURE'] / 3))
+
+
+def law_offset(law, level):
+    """(V_SG - V_1)/Ut at l = ln(I/I_1)."""
+    low, high = law_levels(law)
+    if level < low:
+        return polynomial(law, low) + slope_factor(law, low) * (level - low)
+    if level > high:
+        return polynomial(law, high) + slope_factor(law, high) * (level - high)
+    return polynomial(law, level)
 
 
 def feedback_vsg(law, current, temperature):
-    return (law['FEEDBACK_THRESHOLD']
-            + law['FEEDBACK_SLOPE'] * inversion_voltage(current, law['FEEDBACK_SPECIFIC_CURRENT'], temperature))
+    return law['FEEDBACK_VOLTAGE'] + thermal_voltage(temperature) * law_offset(
+        law, math.log(current / law['FEEDBACK_CURRENT']))
 
 
-def law_at(points, specific, temperature):
-    """Threshold and slope factor by a line fit of vsg on the inversion voltage, with I_s held."""
-    slope, threshold, _ = line_fit([(inversion_voltage(current, specific, temperature), vsg)
-                                    for vsg, current in points])
-    squares = sum((threshold + slope * inversion_voltage(current, specific, temperature) - vsg) ** 2
-                  for vsg, current in points)
-    return squares, threshold, slope
+def feedback_level(law, vsg, temperature):
+    """l = ln(I/I_1) at a source-gate voltage, by Newton's method kept inside its bracket."""
+    target = (vsg - law['FEEDBACK_VOLTAGE']) / thermal_voltage(temperature)
+    low, high = law_levels(law)
+    if target <= polynomial(law, low):
+        return low + (target - polynomial(law, low)) / slope_factor(law, low)
+    if target >= polynomial(law, high):
+        return high + (target - polynomial(law, high)) / slope_factor(law, high)
+    level = low + (high - low) * (target - polynomial(law, low)) / (polynomial(law, high) - polynomial(law, low))
+    for _ in range(60):
+        error = polynomial(law, level) - target
+        if abs(error) < 1e-12:
+            break
+        if error > 0:
+            high = level
+        else:
+            low = level
+        level -= error / slope_factor(law, level)
+        if not low < level < high:
+            level = (low + high) / 2
+    return level
 
 
-def fit_law(points, temperature):
-    """Least squares of vsg over (vsg, current) points. The law is linear in V_t and n once I_s is held, so I_s is
-    scanned a tenth of a neper at a time from 1 fA to 10 mA and then refined by golden section."""
-    if len(points) < 4:
-        raise BenchError('the feedback law needs four points, got %d' % len(points))
+def feedback_current(law, vsg, temperature):
+    return law['FEEDBACK_CURRENT'] * math.exp(feedback_level(law, vsg, temperature))
+
+
+def fit_law(points, temperature, reference=REFERENCE_CURRENT):
+    """Least squares of vsg over (vsg, current) points, linear in V_1, n, m and q. The slope factor must stay
+    between 1 and 5 over the fitted range, so that the law rises with the current and can be inverted."""
+    if len(points) < 6:
+        raise BenchError('the feedback law needs six points, got %d' % len(points))
     if any(current <= 0 for _, current in points):
         raise BenchError('feedback currents must be positive')
+    currents = [current for _, current in points]
+    if len(set(currents)) != len(currents):
+        raise BenchError('feedback currents must be distinct')
+    ut = thermal_voltage(temperature)
+    columns = []
+    for _, current in points:
+        level = math.log(current / reference)
+        columns.append((1.0, ut * level, ut * level ** 2 / 2, ut * level ** 3 / 3))
+    voltage, slope, rise, curvature = least_squares(columns, [vsg for vsg, _ in points])
+    law = {'FEEDBACK_CURRENT': reference, 'FEEDBACK_VOLTAGE': voltage, 'FEEDBACK_SLOPE': slope,
+           'FEEDBACK_SLOPE_RISE': rise, 'FEEDBACK_SLOPE_CURVATURE': curvature,
+           'FEEDBACK_LOW_CURRENT': min(currents), 'FEEDBACK_HIGH_CURRENT': max(currents)}
 
-    def squares(level):
-        return law_at(points, math.exp(level), temperature)[0]
-
-    low, high = math.log(1e-15), math.log(1e-2)
-    steps = int(round((high - low) / 0.1))
-    scan = [low + (high - low) * index / steps for index in range(steps + 1)]
-    errors = [squares(level) for level in scan]
-    best = errors.index(min(errors))
-    if best in (0, steps):
-        raise BenchError('the feedback law has no specific current between 1 fA and 10 mA')
-
-    # golden section on ln I_s between the scan's neighbours of the best point
-    left, right = scan[best - 1], scan[best + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    while right - left > 1e-6:
-        inner_left = right - ratio * (right - left)
-        inner_right = left + ratio * (right - left)
-        if squares(inner_left) < squares(inner_right):
-            right = inner_right
-        else:
-            left = inner_left
-    specific = math.exp((left + right) / 2)
-    squares, threshold, slope = law_at(points, specific, temperature)
-    if not 1.0 < slope < 4.0:
-        raise BenchError('feedback slope factor %.3f out of range' % slope)
-    law = {'FEEDBACK_SPECIFIC_CURRENT': specific, 'FEEDBACK_THRESHOLD': threshold, 'FEEDBACK_SLOPE': slope}
+    low, high = law_levels(law)
+    factors = [slope_factor(law, low + (high - low) * index / 100) for index in range(101)]
+    if not (1.0 < min(factors) and max(factors) < 5.0):
+        raise BenchError('feedback slope factor from %.3f to %.3f over the fitted range'
+                         % (min(factors), max(factors)))
     residual = max(abs(feedback_vsg(law, current, temperature) - vsg) for vsg, current in points)
     return law, residual
 
 
-def fit_feedback(table, vref, temperature, well_leakage=0.0, drain_term=True, required=SWEEP_POINTS):
-    """The feedback law from (photocurrent, vsg, fd, follower, col) rows, and its largest residual. The photocurrent
-    is (I_sat + I_well)(1 - exp(-(vref - fd)/Ut)), or I_sat alone without the drain term."""
+def fit_feedback(table, vref, temperature, well_leakage=0.0, drain_term=True, count=SWEEP_POINTS):
+    """The feedback law from (photocurrent, vsg, fd, follower, col) rows over the first count points of the grid,
+    and its largest residual there. The photocurrent is (I_sat + I_well)(1 - exp(-(vref - fd)/Ut)), or I_sat
+    alone without the drain term."""
     currents = [row[0] for row in table]
     if len(table) != len(GRID) or any(abs(current / grid - 1) > 1e-3 for current, grid in zip(currents, GRID)):
         raise BenchError('feedback currents %s are not the 1-2-5 grid from 1 pA to 2 uA' % currents)
@@ -193,7 +243,7 @@ def fit_feedback(table, vref, temperature, well_leakage=0.0, drain_term=True, re
     # drain term, so those points are left out.
     ut = thermal_voltage(temperature)
     points = []
-    for current, vsg, fd, _, _ in table:
+    for current, vsg, fd, _, _ in table[:count]:
         if not 0 < fd < vref or (points and vsg <= points[-1][0]):
             break
         if vref - fd < 3 * ut:
@@ -203,9 +253,9 @@ def fit_feedback(table, vref, temperature, well_leakage=0.0, drain_term=True, re
             channel = current / (1 - math.exp((fd - vref) / ut)) - well_leakage
         if channel > 0 and (not points or channel > points[-1][1]):
             points.append((vsg, channel))
-    if len(points) < 2 or points[-1][1] < 0.999 * GRID[required - 1]:
+    if len(points) < 2 or points[-1][1] < 0.999 * GRID[count - 1]:
         raise BenchError('the feedback holds fd only up to %g A, short of %g A'
-                         % (points[-1][1] if points else 0, GRID[required - 1]))
+                         % (points[-1][1] if points else 0, GRID[count - 1]))
     return fit_law(points, temperature)
 
 
@@ -402,9 +452,10 @@ def bench(root, header, netlist, folder, vtarget, temperature, transistors=True)
     report['ideal_code'] = model['ideal_code']
     report['c_fd_ff'] = 1e15 * parameters['C_FD']
     report['well_leakage_fa'] = 1e15 * parameters['WELL_LEAKAGE']
-    report['feedback_specific_na'] = 1e9 * parameters['FEEDBACK_SPECIFIC_CURRENT']
-    report['feedback_threshold_v'] = parameters['FEEDBACK_THRESHOLD']
+    report['feedback_voltage_v'] = parameters['FEEDBACK_VOLTAGE']
     report['feedback_slope'] = parameters['FEEDBACK_SLOPE']
+    report['feedback_slope_rise'] = parameters['FEEDBACK_SLOPE_RISE']
+    report['feedback_slope_curvature'] = parameters['FEEDBACK_SLOPE_CURVATURE']
     report['feedback_residual_mv'] = parameters['feedback_residual_mv']
     report['follower_residual_mv'] = parameters['follower_residual_mv']
     return report

@@ -13,7 +13,17 @@ CASES = os.path.join(os.path.dirname(__file__), 'cases')
 UT_27 = model_bench.thermal_voltage(27)
 
 
-LAW = {'FEEDBACK_SPECIFIC_CURRENT': 50e-9, 'FEEDBACK_THRESHOLD': 0.85, 'FEEDBACK_SLOPE': 1.6}
+LAW = {'FEEDBACK_CURRENT': 1e-9, 'FEEDBACK_VOLTAGE': 0.70, 'FEEDBACK_SLOPE': 1.9, 'FEEDBACK_SLOPE_RISE': 0.12,
+       'FEEDBACK_SLOPE_CURVATURE': 0.004, 'FEEDBACK_LOW_CURRENT': 1e-12, 'FEEDBACK_HIGH_CURRENT': 1e-7}
+
+
+# the law over a wider range, so that the channels of a table with a drain term stay inside its polynomial
+WIDE = dict(LAW, FEEDBACK_LOW_CURRENT=1e-13, FEEDBACK_HIGH_CURRENT=1e-6)
+
+
+def coefficients(law):
+    return [law[name] for name in ('FEEDBACK_CURRENT', 'FEEDBACK_VOLTAGE', 'FEEDBACK_SLOPE', 'FEEDBACK_SLOPE_RISE',
+                                   'FEEDBACK_SLOPE_CURVATURE')]
 
 
 def synthetic_table(vref=1.2, leakage=0.0, gap=None, law=LAW):
@@ -34,7 +44,7 @@ def synthetic_table(vref=1.2, leakage=0.0, gap=None, law=LAW):
 
 def law_points(law, temperature, currents=None):
     return [(model_bench.feedback_vsg(law, current, temperature), current)
-            for current in (currents or model_bench.GRID)]
+            for current in (currents or model_bench.SWEEP)]
 
 
 # grid and parsers
@@ -149,50 +159,71 @@ def test_line_fit_degenerate_fails(points):
 def test_feedback_law_known_answer():
     ut = UT_27
 
-    # ln 2 squared at threshold, a decade per n Ut ln 10 in weak inversion, the square law in strong inversion
-    assert model_bench.feedback_current(LAW, 0.85, 27) == pytest.approx(50e-9 * math.log(2) ** 2)
-    weak = model_bench.feedback_current(LAW, 0.05, 27)
-    assert model_bench.feedback_current(LAW, 0.05 + 1.6 * ut * math.log(10), 27) / weak == pytest.approx(10, rel=2e-3)
-    assert model_bench.feedback_current(LAW, 1.85, 27) == pytest.approx(50e-9 * (1 / (3.2 * ut)) ** 2, rel=1e-6)
+    # V_1 at I_1, and at 10 nA V_1 + Ut (n l + m l^2/2 + q l^3/3) with l = ln 10
+    assert model_bench.feedback_vsg(LAW, 1e-9, 27) == pytest.approx(0.70)
+    level = math.log(10)
+    rise = ut * (1.9 * level + 0.12 * level ** 2 / 2 + 0.004 * level ** 3 / 3)
+    assert model_bench.feedback_vsg(LAW, 1e-8, 27) - 0.70 == pytest.approx(rise, rel=1e-9)
+    assert rise == pytest.approx(0.1218, abs=1e-4)
+
+
+def test_feedback_slope_factor_follows_the_current():
+    # the local slope is n + m l + q l^2, here 1.19 at 1 pA, 1.9 at 1 nA and 2.54 at 100 nA
+    for current, factor in ((1e-12, 1.9 - 0.12 * 6.9078 + 0.004 * 6.9078 ** 2), (1e-9, 1.9),
+                            (1e-7, 1.9 + 0.12 * 4.6052 + 0.004 * 4.6052 ** 2)):
+        local = (model_bench.feedback_vsg(LAW, current * 1.001, 27)
+                 - model_bench.feedback_vsg(LAW, current / 1.001, 27)) / (2 * math.log(1.001) * UT_27)
+        assert local == pytest.approx(factor, rel=1e-4)
+
+    # outside the fitted range the slope factor stays at the nearer end's
+    below = model_bench.feedback_vsg(LAW, 1e-13, 27) - model_bench.feedback_vsg(LAW, 1e-14, 27)
+    above = model_bench.feedback_vsg(LAW, 1e-5, 27) - model_bench.feedback_vsg(LAW, 1e-6, 27)
+    assert below == pytest.approx(UT_27 * math.log(10) * model_bench.slope_factor(LAW, math.log(1e-3)), rel=1e-9)
+    assert above == pytest.approx(UT_27 * math.log(10) * model_bench.slope_factor(LAW, math.log(100)), rel=1e-9)
+    assert above > 2 * below
 
 
 def test_feedback_vsg_inverts_the_law():
     for temperature in (-40, 27, 85):
-        for current in (1e-15, 1e-12, 1e-9, 50e-9, 2e-6, 1e-3):
+        for current in (1e-15, 1e-12, 3e-11, 1e-9, 50e-9, 1e-7, 2e-6, 1e-3):
             vsg = model_bench.feedback_vsg(LAW, current, temperature)
             assert model_bench.feedback_current(LAW, vsg, temperature) == pytest.approx(current, rel=1e-9)
 
 
 def test_feedback_law_follows_temperature():
-    # the weak-inversion decade widens with absolute temperature
+    # the law is in units of Ut, so each step widens with absolute temperature
     decade = [model_bench.feedback_vsg(LAW, 1e-11, temperature) - model_bench.feedback_vsg(LAW, 1e-12, temperature)
               for temperature in (-40, 85)]
-    assert decade[1] / decade[0] == pytest.approx(358.15 / 233.15, rel=1e-3)
+    assert decade[1] / decade[0] == pytest.approx(358.15 / 233.15, rel=1e-6)
 
 
 @pytest.mark.parametrize('temperature, law', [
     (27, LAW),
-    (-40, {'FEEDBACK_SPECIFIC_CURRENT': 72e-9, 'FEEDBACK_THRESHOLD': 1.03, 'FEEDBACK_SLOPE': 2.0}),
-    (85, {'FEEDBACK_SPECIFIC_CURRENT': 8e-9, 'FEEDBACK_THRESHOLD': 0.62, 'FEEDBACK_SLOPE': 1.3}),
+    (-40, dict(LAW, FEEDBACK_VOLTAGE=0.86, FEEDBACK_SLOPE=2.3, FEEDBACK_SLOPE_RISE=0.2, FEEDBACK_SLOPE_CURVATURE=0.01)),
+    (85, dict(LAW, FEEDBACK_VOLTAGE=0.58, FEEDBACK_SLOPE=1.6, FEEDBACK_SLOPE_RISE=0.06,
+              FEEDBACK_SLOPE_CURVATURE=0.002)),
 ])
 def test_fit_law_known_answer(temperature, law):
     fitted, residual = model_bench.fit_law(law_points(law, temperature), temperature)
-    assert fitted['FEEDBACK_SPECIFIC_CURRENT'] == pytest.approx(law['FEEDBACK_SPECIFIC_CURRENT'], rel=1e-3)
-    assert fitted['FEEDBACK_THRESHOLD'] == pytest.approx(law['FEEDBACK_THRESHOLD'], abs=1e-4)
-    assert fitted['FEEDBACK_SLOPE'] == pytest.approx(law['FEEDBACK_SLOPE'], rel=1e-4)
-    assert residual < 1e-5
+    assert fitted['FEEDBACK_VOLTAGE'] == pytest.approx(law['FEEDBACK_VOLTAGE'], abs=1e-6)
+    for name in ('FEEDBACK_SLOPE', 'FEEDBACK_SLOPE_RISE'):
+        assert fitted[name] == pytest.approx(law[name], rel=1e-4)
+    assert fitted['FEEDBACK_SLOPE_CURVATURE'] == pytest.approx(law['FEEDBACK_SLOPE_CURVATURE'], abs=1e-6)
+    assert fitted['FEEDBACK_LOW_CURRENT'] == pytest.approx(1e-12) and fitted['FEEDBACK_HIGH_CURRENT'] == pytest.approx(1e-7)
+    assert residual < 1e-6
 
 
 def test_fit_law_reads_the_temperature():
     fitted, _ = model_bench.fit_law(law_points(LAW, 85), 27)
-    assert fitted['FEEDBACK_SLOPE'] > 1.1 * LAW['FEEDBACK_SLOPE']
+    assert fitted['FEEDBACK_SLOPE'] == pytest.approx(1.9 * 358.15 / 300.15, rel=1e-4)
 
 
 @pytest.mark.parametrize('points', [
-    law_points(LAW, 27, [1e-12, 1e-10, 1e-8]),
-    law_points(LAW, 27, [1e-12, 1e-11, 1e-10]) + [(0.9, 0.0)],
-    [(vsg, current) for (vsg, _), current in zip(law_points(LAW, 27), model_bench.GRID[::-1])],
-    [(0.6, current) for current in model_bench.GRID],
+    law_points(LAW, 27, [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]),
+    law_points(LAW, 27, [1e-12, 1e-11, 1e-10, 1e-9, 1e-8]) + [(0.9, 0.0)],
+    law_points(LAW, 27, [1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-8]),
+    [(vsg, current) for (vsg, _), current in zip(law_points(LAW, 27), model_bench.SWEEP[::-1])],
+    [(0.6, current) for current in model_bench.SWEEP],
 ])
 def test_fit_law_of_too_few_or_garbled_points_fails(points):
     with pytest.raises(BenchError):
@@ -201,7 +232,7 @@ def test_fit_law_of_too_few_or_garbled_points_fails(points):
 
 def test_feedback_known_answer():
     law, residual = model_bench.fit_feedback(synthetic_table(), 1.2, 27)
-    assert law == pytest.approx(LAW, rel=1e-3)
+    assert coefficients(law) == pytest.approx(coefficients(LAW), rel=1e-3)
     assert residual < 1e-5
 
 
@@ -210,18 +241,19 @@ def test_feedback_carries_on_past_ground():
     for index in (17, 18, 19):
         table[index] = (table[index][0], 1.2, -1.4, 0.0, 0.0)
     law, _ = model_bench.fit_feedback(table, 1.2, 27)
-    assert law == pytest.approx(LAW, rel=1e-3)
+    assert coefficients(law) == pytest.approx(coefficients(LAW), rel=1e-3)
 
 
 def test_feedback_removes_the_well_current_and_the_drain_term():
-    table = synthetic_table(leakage=0.5e-12, gap=0.1)
+    table = synthetic_table(leakage=0.5e-12, gap=0.1, law=WIDE)
     law, _ = model_bench.fit_feedback(table, 1.2, 27, well_leakage=0.5e-12)
-    assert law == pytest.approx(LAW, rel=1e-3)
+    assert coefficients(law) == pytest.approx(coefficients(LAW), rel=1e-3)
 
-    # taken as it stands, the table puts the 1 pA point about 9 mV low
+    # taken as it stands, the table gives 1 pA the source-gate voltage of a 0.52 pA channel, about
+    # Ut 1.19 ln(1/0.52) = 20 mV low
     raw, _ = model_bench.fit_feedback(table, 1.2, 27, drain_term=False)
     shift = model_bench.feedback_vsg(LAW, 1e-12, 27) - model_bench.feedback_vsg(raw, 1e-12, 27)
-    assert 0.005 < shift < 0.015
+    assert 0.014 < shift < 0.024
 
 
 def test_feedback_leaves_out_points_near_vref():
@@ -230,7 +262,7 @@ def test_feedback_leaves_out_points_near_vref():
     for index in (0, 1):
         table[index] = (table[index][0], 0.2, 1.2 - 2.5 * UT_27, 0.0, 0.0)
     law, _ = model_bench.fit_feedback(table, 1.2, 27)
-    assert law == pytest.approx(LAW, rel=1e-3)
+    assert coefficients(law) == pytest.approx(coefficients(LAW), rel=1e-3)
 
 
 def test_feedback_short_of_100na_fails():
@@ -411,10 +443,10 @@ def test_pixel_case_known_answer():
                                            found['vref_search'], 27, found['release_step'])
     assert 0 <= leakage < 5e-15
     law, residual = model_bench.fit_feedback(table, found['vref_search'], 27, leakage)
-    assert law['FEEDBACK_SPECIFIC_CURRENT'] == pytest.approx(48.2e-9, rel=0.01)
-    assert law['FEEDBACK_THRESHOLD'] == pytest.approx(0.8767, abs=1e-3)
-    assert law['FEEDBACK_SLOPE'] == pytest.approx(1.673, abs=2e-3)
-    assert 0.010 < residual < 0.020
+    assert law['FEEDBACK_VOLTAGE'] == pytest.approx(0.7083, abs=1e-3)
+    assert law['FEEDBACK_SLOPE'] == pytest.approx(1.976, abs=5e-3)
+    assert law['FEEDBACK_SLOPE_RISE'] == pytest.approx(0.138, abs=2e-3)
+    assert 0.001 < residual < 0.004
     assert model_bench.feedback_vsg(law, 1e-9, 27) == pytest.approx(0.7073, abs=0.010)
 
 
@@ -432,9 +464,9 @@ def test_model_run_with_typical_parameters(tmp_path):
 
 
 def test_model_threshold_moves_the_search(tmp_path):
-    # 50 mV more threshold needs 50 mV more vref for the same column, 5.25 taps of 1.8 V / 189
-    low = model_bench.run_model({'FEEDBACK_THRESHOLD': 0.85}, [1e-9], 0.45, str(tmp_path))
-    high = model_bench.run_model({'FEEDBACK_THRESHOLD': 0.90}, [1e-9], 0.45, str(tmp_path))
+    # 50 mV more source-gate voltage at 1 nA needs 50 mV more vref for the same column, 5.25 taps of 1.8 V / 189
+    low = model_bench.run_model({'FEEDBACK_VOLTAGE': 0.70}, [1e-9], 0.45, str(tmp_path))
+    high = model_bench.run_model({'FEEDBACK_VOLTAGE': 0.75}, [1e-9], 0.45, str(tmp_path))
     assert 4 <= high['ideal_code'] - low['ideal_code'] <= 6
     assert 4 <= high['code'] - low['code'] <= 6
 

@@ -26,14 +26,14 @@ def run_lines(currents, held, knee='9.41285', code='27', ideal='27'):
 
 
 def synthetic_parameters(vsg_1n=0.70):
-    """A pixel whose feedback needs vsg_1n at 1 nA and 80 mV a decade, unity follower, no offsets. Its specific
-    current of 1 A keeps the law in weak inversion, within 10 uV of a straight decade to 10 nA."""
+    """A pixel whose feedback needs vsg_1n at 1 nA and exactly 80 mV a decade, unity follower, no offsets."""
     parameters = {'SUPPLY': 1.8, 'BUFFER_OFFSET': 0.0, 'FOLLOWER_GAIN': 1.0, 'FOLLOWER_OFFSET': 0.0,
                   'COL_GAIN': 1.0, 'COL_OFFSET': 0.0, 'COL_FLOOR': 0.0, 'COL_CLIP': 1.2,
                   'OUT_LOW': 0.005, 'OUT_HIGH': 1.8, 'TEMPERATURE': 27.0}
     slope = 0.08 / (model_bench.thermal_voltage(27.0) * math.log(10))
-    parameters.update({'FEEDBACK_SPECIFIC_CURRENT': 1.0, 'FEEDBACK_SLOPE': slope,
-                       'FEEDBACK_THRESHOLD': vsg_1n - slope * model_bench.inversion_voltage(1e-9, 1.0, 27.0)})
+    parameters.update({'FEEDBACK_CURRENT': 1e-9, 'FEEDBACK_VOLTAGE': vsg_1n, 'FEEDBACK_SLOPE': slope,
+                       'FEEDBACK_SLOPE_RISE': 0.0, 'FEEDBACK_SLOPE_CURVATURE': 0.0,
+                       'FEEDBACK_LOW_CURRENT': 1e-12, 'FEEDBACK_HIGH_CURRENT': 1e-7})
     return parameters
 
 
@@ -171,11 +171,13 @@ def test_settled_reference_column_known_answer():
 
 
 def test_settled_vsg_follows_the_law():
-    # at the specific current the law gives V_t + 2 n Ut ln(e - 1)
-    parameters = dict(synthetic_parameters(), FEEDBACK_SPECIFIC_CURRENT=50e-9, FEEDBACK_THRESHOLD=0.85,
-                      FEEDBACK_SLOPE=1.6, TEMPERATURE=85.0)
-    expected = 0.85 + 2 * 1.6 * model_bench.thermal_voltage(85.0) * math.log(math.e - 1)
-    assert records.settled_vsg(parameters, 50e-9) == pytest.approx(expected, abs=1e-9)
+    # l = ln 10 at 10 nA: V_1 + Ut (n l + m l^2/2 + q l^3/3)
+    parameters = dict(synthetic_parameters(), FEEDBACK_VOLTAGE=0.85, FEEDBACK_SLOPE=1.6, FEEDBACK_SLOPE_RISE=0.12,
+                      FEEDBACK_SLOPE_CURVATURE=0.01, TEMPERATURE=85.0)
+    level = math.log(10)
+    expected = 0.85 + model_bench.thermal_voltage(85.0) * (1.6 * level + 0.06 * level ** 2 + 0.01 * level ** 3 / 3)
+    assert records.settled_vsg(parameters, 1e-8) == pytest.approx(expected, abs=1e-9)
+    assert records.settled_vsg(parameters, 1e-9) == pytest.approx(0.85, abs=1e-12)
 
 
 def test_settled_reference_column_follows_gain_and_clip():
@@ -197,7 +199,7 @@ def test_ideal_code_known_answer():
     assert records.ideal_code(synthetic_parameters(1.2), 0.45) == 63
 
 
-@pytest.mark.parametrize('name', ['FOLLOWER_GAIN', 'FEEDBACK_THRESHOLD', 'FEEDBACK_SLOPE', 'TEMPERATURE'])
+@pytest.mark.parametrize('name', ['FOLLOWER_GAIN', 'FEEDBACK_VOLTAGE', 'FEEDBACK_SLOPE', 'TEMPERATURE'])
 def test_missing_parameter_fails(name):
     parameters = synthetic_parameters()
     del parameters[name]

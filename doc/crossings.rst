@@ -8,8 +8,10 @@ which includes ``signoff/column.toml`` and adds them, and each run was made as::
 
    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH_CORNER
 
-The pixel and cds_amp are simulated from their extracted layouts, every other cell from its schematic. Every run
-was made on the circuits of commit 2e06d01.
+The pixel and cds_amp are simulated from their extracted layouts, every other cell from its schematic. The
+pixel's rows and the section on the knee margin come from runs on the circuits of commit 63b36ab; the other
+blocks' rows come from runs on the circuits of commit 2e06d01, whose comparator, DAC, VREF buffer, cds_amp and
+OTA are unchanged since.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -39,8 +41,18 @@ was made on the circuits of commit 2e06d01.
      - 1.71 V
      - 85 C
      - nominal
+   * - fs
+     - fs
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - sf
+     - sf
+     - 1.8 V
+     - 27 C
+     - nominal
 
-Every block kept working at every crossing, and the rows of ``signoff/column.toml`` that these benches print
+Every block kept working at every crossing (fs and sf were run for the pixel alone, below), and the rows of ``signoff/column.toml`` that these benches print
 (select_clip_margin, vref_stability, amplifier_stability) were met, so no crossing was added as a row.
 
 .. list-table:: Figures at the crossings
@@ -52,25 +64,25 @@ Every block kept working at every crossing, and the rows of ``signoff/column.tom
      - ff_hot_high_rc
      - ss_hot_low_vdd
    * - pixel, pixel_levels: select clip margin after release (mV, row at least 50)
-     - 98.6
-     - 357.1
-     - 523.6
-     - 348.4
+     - 75.1
+     - 335.2
+     - 503.1
+     - 310.9
    * - pixel, pixel_levels: codes to spare below the search
      - 50.2
      - 20.6
      - 9.6
-     - 23.4
+     - 23.3
    * - pixel, pixel_levels: codes to spare above the search
      - 12.8
      - 42.4
      - 53.4
-     - 39.6
+     - 39.7
    * - pixel, pixel_levels: FD capacitance (fF)
-     - 26.3
-     - 26.1
-     - 26.1
-     - 26.4
+     - 27.31
+     - 27.19
+     - 27.18
+     - 27.39
    * - comparator, comparator_decision: offset without mismatch (mV)
      - -0.005
      - -0.005
@@ -141,3 +153,71 @@ Every block kept working at every crossing, and the rows of ``signoff/column.tom
      - 64.9
      - 69.0
      - 72.5
+
+Knee margin and sensitivity
+---------------------------
+
+The knee margin is the column's reset level less the calibrated 1 nA level of 0.45 V; VREF cancels from it, so
+it is set by the feedback's source-gate voltage at 1 nA less the follower's gate-source voltage. Each corner
+was run as::
+
+   signoff sim benches/crossings.toml transfer pixel_levels --corner CORNER -j 2 --out build/crossings/transfer
+
+and the lock's corners by the closing CI run. The goal is 22 mV/pA from 1 to 5 pA at every corner; the own row
+``sensitivity_corners`` asks 27 mV/pA at tt, ss_cold and ff_hot. Every corner run meets the goal.
+
+.. list-table:: Knee margin and sensitivity, circuits of commit 63b36ab
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity, 1 to 5 pA (mV/pA)
+     - Reset level on col (V)
+     - Knee margin (mV)
+     - Select clip margin (mV)
+     - Smallest step (mV)
+   * - ss_cold_low_rc
+     - 29.96
+     - 0.9897
+     - 540
+     - 75.1
+     - 29.1
+   * - ff_hot_low_vdd
+     - 27.86
+     - 0.9032
+     - 453
+     - 335.2
+     - 27.6
+   * - ff_hot_high_rc
+     - 28.28
+     - 0.9107
+     - 461
+     - 503.1
+     - 27.9
+   * - ss_hot_low_vdd
+     - 25.51
+     - 0.8673
+     - 417
+     - 310.9
+     - 26.3
+   * - fs
+     - 27.30
+     - 0.8431
+     - 393
+     - 364.3
+     - 27.0
+   * - sf
+     - 30.51
+     - 1.0392
+     - 589
+     - 250.1
+     - 28.2
+
+The margin is smallest at fs and at ss, 1.71 V, 85 C, where the review measured 0.32 and 0.34 V before the
+follower was widened (doc/design_notes.rst, "Knee margin short at 85 C").
+
+The real-number model was run once at ss, 1.71 V, 85 C::
+
+   signoff sim benches/crossings.toml model --corner ss_hot_low_vdd --out build/crossings/model
+
+Its largest error against the transistor transfer curve is 4.45 mV, with the knee at 7.44 pA, code 23, the
+law's residual 2.0 mV and the model's sensitivity 25.06 mV/pA.

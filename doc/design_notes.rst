@@ -368,3 +368,60 @@ Model run stopped where the pixel has no knee
    much as the linear ramp of a picoampere, so the ramp lies under the logarithmic level at every current.
    The model reports a knee of 0 in that case, the model bench takes it, and the records list it as a fault
    of that corner instead of losing the corner's transfer curve.
+
+Knee margin short at 85 C
+   The reset level less the calibrated 1 nA level, the knee margin, was 0.40 V at ff_hot and 0.32 to 0.34 V
+   at fs, 27 C and at ss, 1.71 V, 85 C, where the feedback transistor's channel at the reset level and the
+   n-well junction on FD took the 1 to 5 pA sensitivity down to 25.0, 17.4 and 16.3 mV/pA. VREF cancels
+   from the margin, so the search cannot move it, and at ss_cold the reset level rises one for one with it
+   towards the select's clip, with 48.6 mV to spare. The width of the follower (at L = 0.9 um, the longest
+   bin) and of the select fingers were swept in a bench of the pixel with its row driver and column_bias
+   that frames 1 and 5 pA for 1 ms, on a copy of the extracted pixel netlist with both widths as
+   parameters, which read the same figures as the extracted pixel within 0.1 mV/pA. Three attempts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Follower, select fingers
+        - 1 to 5 pA at tt / ss_cold / ff_hot (mV/pA)
+        - fs, 27 C and ss, 1.71 V, 85 C (mV/pA)
+        - select clip above the reset level at ss_cold (mV)
+      * - 1 um, 4 x 5 um (signed-off pixel)
+        - 29.9 / 31.4 / 24.9
+        - 17.4, 16.3
+        - 97.2
+      * - 1.5 um, 4 x 5 um
+        - 30.8 / 30.9 / 27.3
+        - 23.1, 21.8
+        - 72.8
+      * - 2 um, 4 x 5 um
+        - 30.8 / 30.2 / 28.1
+        - 25.8, 24.3
+        - 59.1
+      * - 2 um, 4 x 7.5 um
+        - not run / 30.8 / 28.1
+        - not run
+        - 84.4
+      * - 2.5 um, 4 x 7.5 um
+        - 30.7 / 30.3 / 28.4
+        - 27.2, 25.6
+        - 74.2
+      * - 3 um, 4 x 7.5 um
+        - 30.5 / 29.8 / 28.4
+        - 28.0, 26.2
+        - 66.8
+
+   The follower's gate-source voltage at 4 uA fell by about 60 mV at every corner for 2.5 times the width,
+   not by more at 85 C, because the native device runs above threshold there. Past 2.5 um its gate adds
+   as much capacitance on FD as its margin adds response, so ff_hot stays near 28.4 mV/pA. The pixel now has
+   a 2.5 um follower and four 7.5 um select fingers, whose extraction reads 30.6, 30.0 and 28.3 mV/pA in the
+   transfer bench at tt, ss_cold and ff_hot, a select clip margin of 75 mV at ss_cold, and a pixel loop
+   margin of 60.1 deg at tt (58.4 and 61.8 deg at ss_cold and ff_hot in the parametrised copy).
+
+Fixed pattern held by the follower
+   fpn.output_mv read 11.86 mV against the 12 mV stretch limit. A dc bench of the pixel with row_driver and
+   column_bias, taking the reset level less the 10 nA level over 30 mismatch samples at tt, read 11.4 mV
+   with the 1 um follower, 7.7 mV at 2 um, 6.9 mV at 2.5 um and 6.3 mV at 3 um, and still 2.9 mV with a
+   100 um follower, which is the feedback transistor's share with the rest of the pixel. Feedback fingers
+   scaled to 0.7 um by 5.6 um and 1 um by 8 um read 11.0 and 10.8 mV with the 1 um follower. The follower
+   carries most of the pattern, so the area went into it alone, and the feedback was left at its size.

@@ -2,10 +2,11 @@ Design review
 =============
 
 The column plan was read against the specification by reviewers who had no part in it, working concrete cases
-by hand from the kit's model cards. A second reading added cases 2.1 and 2.2. R33 onwards come from a later
+by hand from the kit's model cards. A second reading added cases 2.1 and 2.2. R33 to R42 come from a later
 review of the signed-off column, run again at further corners and over mismatch, and of the plan's layout and
-modes. The table keeps each finding with its severity, the fix or the reason for none, and the bench figure
-that covers it. Figures named here are printed by the benches of ``signoff/column.toml``; the results
+modes, and R43 to R47 from a review of its margins, with the same decks at nine more corners and the
+calibration over 60 mismatch samples at ss_cold and ff_hot. The table keeps each finding with its severity,
+the fix or the reason for none, and the bench figure that covers it. Figures named here are printed by the benches of ``signoff/column.toml``; the results
 themselves are in the README.
 
 .. list-table::
@@ -40,14 +41,15 @@ themselves are in the README.
    * - R4
      - The select switch may clip the reset level at ss, 1.71 V, -40 C.
      - Blocks monotonic if it clips
-     - Select in an isolated p-well with its body on col, 20 um wide. The follower is narrow and at the
-       longest model bin, which raises its gate-source voltage to 0.17 to 0.31 V, so the reset level sits
-       98 mV below the clip at ss_cold and 330 mV below it at tt.
+     - Select in an isolated p-well with its body on col, four 7.5 um fingers. The follower is at the
+       longest model bin and 2.5 um wide (R45), so its gate-source voltage of 0.13 to 0.31 V keeps the
+       reset level below the clip at every corner run; the margins are in the README and doc/crossings.rst.
      - ``pixel_levels.clip_margin_mv`` (own row, at least 50 mV) and ``pixel_levels.reset_col``; ``transfer.min_step_mv``
    * - R5
      - The FD budget of 4 fF for devices was false; a wide follower costs sensitivity.
      - Blocks sensitivity
-     - Narrow follower, shared-drain feedback transistor, minimum reset switch.
+     - Follower no wider than the knee margin needs (R45), shared-drain feedback transistor, small reset
+       switches.
      - ``transfer.sensitivity_mv_per_pa`` at tt
    * - R6
      - VCM on the DAC string moves the held output at every search trial.
@@ -283,8 +285,8 @@ testbenches of the reviewer's own in Icarus and a synthesis in Yosys. Every cont
      - The model's feedback transistor was a table of 20 source-gate voltages, which cannot follow exposure
        or temperature between its points.
      - Cosmetic
-     - The model writes the transistor's law from weak to strong inversion, with the specific current,
-       threshold and slope factor fitted by the model bench at each corner.
+     - The model writes the feedback transistor as a law fitted by the model bench at each corner; its
+       present form is given under R43.
      - ``model.error_mv`` (row ``model_agreement``, every corner), the fitted parameters printed
    * - R37
      - The README gave its results only after blocks, ports, logic, flow and layout, and a stray log lay at
@@ -321,3 +323,56 @@ testbenches of the reviewer's own in Icarus and a synthesis in Yosys. Every cont
        138 transistors. The time of each closing CI run is recorded, and cells move to extraction one at
        a time when they are drawn, not built yet.
      - The CI time in the README
+   * - R43
+     - The model lost accuracy when its feedback table became the transistor's law: model_agreement read
+       12.5, 13.8 and 12.7 mV against 2.5, 1.7 and 6.6 mV with the table. The law was fitted from 1 pA to
+       2 uA, where mobility reduction bends the curve, so its slope factor came out at 1.67 and it left an
+       S-shaped residual of 17.3 mV around 1 nA. At ss, 1.71 V, 85 C the model reported no knee, because it
+       judged the knee on the settled logarithmic level while the pixel settles in about 2 ms there.
+     - Every curve drawn from the model carries about 13 mV of error
+     - The law is a cubic in the logarithm of the current about 1 nA, V_SG = V_1 + U_T (n l + m l^2/2 +
+       q l^3/3) with l = ln(I/1 nA), fitted by linear least squares over 1 pA to 100 nA. Its largest residual
+       is 2.2, 3.4 and 1.5 mV at tt, ss_cold and ff_hot. The knee is judged on the gain of the
+       frame-integrated FD level, which finds 7.44 pA at ss, 1.71 V, 85 C with a model error of 4.45 mV there
+       (model bench on the circuits of commit 63b36ab).
+     - ``model.error_mv`` (own row ``model_error``, at most 10 mV at every corner), ``model.feedback_residual_mv``
+       printed apart; the model bench at ss, 1.71 V, 85 C in doc/crossings.rst
+   * - R44
+     - No planted circuit fault failed a row of the model. The 11 um follower moved the model's sensitivity
+       at tt only from 28.3 to 25.4 mV/pA, which still meets 25 mV/pA.
+     - The model's rows were never shown to catch a slip
+     - A planted fault wires one C1 unit to C2 in cds_amp's schematic and layout alike, so LVS passes and
+       C1/C2 is 3/5. The model takes it up through the amplifier gain that it fits and reads 18.1 mV/pA at tt
+       against 30.2 mV/pA unpatched (model_alone on a patched copy of the circuits of commit 63b36ab with
+       the fitted law above, extracted cds_amp).
+     - The fault's entry in ``signoff/column.toml``, failing ``model_sensitivity``
+   * - R45
+     - The knee margin, the reset level less the calibrated 1 nA level, spread from 0.32 V at fs, 27 C to
+       0.53 V at sf. VREF cancels from it, so the search cannot move it. The 1 to 5 pA sensitivity followed,
+       from 16.3 mV/pA at ss, 1.71 V, 85 C to 32.3 mV/pA, with 25.0 mV/pA at ff_hot. At ss_cold only 48.6 mV
+       could be spent before the select clip margin reached 50 mV.
+     - Low-light response halves at two corners, ff_hot on its limit
+     - The follower is 2.5 um wide, which lowers its gate-source voltage by about 60 mV, and the select
+       has four 7.5 um fingers, which raise its clip at ss_cold by 34 mV. The attempts are in
+       doc/design_notes.rst.
+     - ``transfer.sensitivity_mv_per_pa`` (own row ``sensitivity_corners``, at least 27 mV/pA at every
+       corner), ``pixel_levels.clip_margin_mv`` (row ``select_clip_margin``); sensitivity and knee margin at
+       the crossings, fs and sf in doc/crossings.rst
+   * - R46
+     - fpn.output_mv read 11.86 mV against its 12 mV stretch limit, and a sigma of 30 samples moves by about
+       13 % from one draw to the next. It is the main pixel's follower and feedback mismatch, which double
+       sampling and the calibration do not remove.
+     - The stretch figure stood on one draw
+     - The follower's area grew from 0.9 to 2.25 um2. A dc mismatch bench showed the follower carrying most
+       of the pattern, so the feedback kept its size.
+     - ``fpn.output_mv`` (own row ``fpn_margin``, at most 10 mV, 30 samples at tt), a second seed in the
+       datasheet
+   * - R47
+     - The release-step compensation exists only in the layout. The schematic has the compensation port and
+       no element, because the 0.67 fF lies between metal-1 lines, so a run of the pixel's schematic carries
+       the 41 to 44 mV step that the layout takes back.
+     - Cosmetic
+     - None. A capacitor in the schematic would enter LVS, and one beside the column's wire loads would stay
+       in the extracted runs and double the correction. The schematic's note states the coupling, and every
+       bench simulates the pixel's extraction.
+     - None needed

@@ -39,7 +39,7 @@ Block diagram
      - Contents
    * - pixel
      - a two-finger 2.5 um pfet_01v8 reset device to VREF and two 0.5 um by 4 um pfet_01v8 feedback fingers,
-       each pair sharing its drain on FD, an nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8
+       each pair sharing its drain on FD, an nfet_03v3_nvt follower (2.5 um by 0.9 um), four 7.5 um nfet_01v8
        select fingers in an isolated p-well with the body on col, and a compensation line beside FD; drawn
        and extracted
    * - row_driver
@@ -172,7 +172,7 @@ Operating conditions
 
 The corners pair ss transistors with high resistors and capacitors, and ff transistors with low ones. The
 crossings of the ranges (slow and cold with low passives, fast and hot at 1.71 V, fast and hot with high
-passives, slow and hot at 1.71 V) are recorded in doc/crossings.rst.
+passives, slow and hot at 1.71 V) and fs and sf at 1.8 V, 27 C are recorded in doc/crossings.rst.
 
 VREF range
 ----------
@@ -233,8 +233,8 @@ lasts 19.5 clocks and closes half a clock before the edge that starts the next s
 Transfer
 --------
 
-Below the knee the pixel integrates linearly on FD (about 26 fF with the 20 fF photodiode), and the output
-rises by about 30 mV per pA at tt. Above the knee FD settles on the feedback transistor's logarithmic level,
+Below the knee the pixel integrates linearly on FD (about 27.2 fF with the 20 fF photodiode), and the output
+rises by 28 to 31 mV per pA over the corners. Above the knee FD settles on the feedback transistor's logarithmic level,
 and the output rises by 110 to 135 mV per decade between 1 and 10 nA and by 121 to 162 mV per decade between 10
 and 100 nA over the corners. The feedback transistor works near threshold, so its slope is steeper than the 65
 to 100 mV per decade that the specification describes; a device in weak inversion would spread its level over
@@ -261,7 +261,7 @@ After each search the reference pixel, still at 1 nA, is reset with the amplifie
 clocks until FD has settled on its logarithmic level, and is sampled. out holds that level, the log reference,
 while reference_valid is high. The main pixel at 1 nA then reads the same output except for the mismatch of the
 two pixels, so the ISP can place each pixel's output on the chip's present logarithmic curve. The log reference
-follows temperature (from 1.008 V at -40 C to 0.873 V at 85 C at tt on the model, doc/record_temperature.rst),
+follows temperature (from 1.060 V at -40 C to 0.939 V at 85 C at tt on the model, doc/record_temperature.rst),
 which is the shift that it is there to report.
 
 Calibration
@@ -321,19 +321,22 @@ Model
 model/column_model.sv is a real-number SystemVerilog model of the column that column_logic drives as it drives
 the transistors. Its parameters are fitted from block simulations at the corner under study by the bench
 ``model``, which then compares the model's transfer curve with the transistors' at the same corner
-(row model_agreement). The records too long for CI run on it. doc/column_model.rst gives its equations, ports
+(rows model_agreement and model_error). The feedback transistor's source-gate voltage is a cubic in the
+logarithm of its current, fitted from 1 pA to 100 nA, and the knee is judged on the FD level integrated over
+the frame. The records too long for CI run on it. doc/column_model.rst gives its equations, ports
 and use.
 
 Results
 -------
 
-Every figure of this section comes from the ``.ci/run`` made on a clean clone of commit 3631452 with an empty
+Every figure of this section comes from the ``.ci/run`` made on a clean clone of commit 40dea69 with an empty
 HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
 every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors
 and capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and
 supply corner, and the mismatch rows over 30 samples at tt. The margin is the distance from the figure to its
-limit, positive inside it. The table is written by ``make datasheet`` (scripts/datasheet_table.py) from that
-run's values.
+limit, positive inside it. The table is written by ``make datasheet`` (scripts/datasheet_table.py) from the
+values of the release run of the column's configuration made in the same clone after it, which printed the same
+figures as that run at every row and corner.
 
 .. include:: datasheet_results.rst
 
@@ -359,54 +362,127 @@ other cells from their schematics, and those of the model from the model bench.
      - 146.4
      - 120.9
      - 162.1
-   * - sensitivity from 1 to 5 pA (transistors, mV/pA)
-     - 29.9
-     - 31.2
-     - 25.0
+   * - reset level on col (transistors, V)
+     - 0.941
+     - 0.990
+     - 0.911
+   * - knee margin, reset level less the 0.45 V target (transistors, mV)
+     - 491
+     - 540
+     - 461
    * - knee over 1 ms (model, pA)
-     - 6.7
+     - 9.7
+     - 11.6
      - 9.1
-     - 4.6
    * - dark output less VCM (transistors, mV)
-     - -0.11
-     - 1.97
-     - 0.26
+     - -0.70
+     - 1.54
+     - -0.52
    * - log reference held after each search (transistors, V)
-     - 0.927
-     - 0.957
-     - 0.923
+     - 0.991
+     - 1.015
+     - 0.987
    * - change of the held log reference over its hold (mV)
      - 0.24
-     - 0.24
+     - 0.23
      - 0.58
    * - change of the held main sample over the blanking search (mV)
-     - 0.33
-     - 0.27
+     - 0.35
+     - 0.28
      - 0.37
    * - searched code, power-up and blanking (ideal code)
      - 27, 27 (27)
      - 50, 50 (50)
      - 9, 9 (9)
+   * - codes to spare below and above the search (transistors)
+     - 27.0, 36.0
+     - 50.2, 12.8
+     - 9.6, 53.4
    * - supply power (uW)
      - 66.5
      - 60.5
      - 74.3
-   * - FD capacitance with the 20 fF photodiode (fF)
-     - 26.2
-     - 26.3
-     - 26.1
-   * - fitted feedback law: I_s (nA), V_t (V), n (model)
-     - 48.1, 0.877, 1.67
-     - 72.2, 1.026, 2.01
-     - 39.3, 0.760, 1.50
+   * - FD capacitance with the 20 fF photodiode (transistors, fF)
+     - 27.25
+     - 27.31
+     - 27.18
+   * - fitted feedback law: V_1 (V), n, m, q (model)
+     - 0.708, 1.976, 0.138, 0.0040
+     - 0.856, 2.389, 0.083, -0.0122
+     - 0.592, 1.702, 0.128, 0.0138
+   * - largest residual of the fitted law (model, mV)
+     - 2.22
+     - 3.36
+     - 1.52
 
 The stretch row log_slope (65 to 100 mV per decade from 1 to 10 nA) is missed at every corner, for the reason
-given under Transfer. The specification holds sensitivity at tt only. At ff_hot it is 25.0 mV/pA, against 17.9
-before the reset's release was compensated, because FD no longer relaxes back during the frame (dark_drift
-1.1 mV at ff_hot). The knee lies at 4.6 pA there. Over the 30 mismatch samples of the calibration bench the
-searched code lay at most 1 code from the ideal code of the same sample, which is taken with an ideal
-comparator, and the reference column stayed within 12.5 mV of the target. The comparator's input-referred
-offset over its own 30 samples has a sigma of 2.59 mV, with 0.79 mV of kickback on col.
+given under Transfer. Over the 30 mismatch samples of the calibration bench the searched code lay at most 1 code
+from the ideal code of the same sample, which is taken with an ideal comparator, and the reference column stayed
+within 13.0 mV of the target. The comparator's input-referred offset over its own 30 samples has a sigma of
+2.59 mV, with 0.79 mV of kickback on col.
+
+The fixed pattern at 10 nA, the sigma of 30 mismatch samples at tt (rows fpn_10na and fpn_margin), was 6.23 mV
+with signoff's fixed seed in that run and 4.73 mV with ``--seed 2`` in a run of the fpn bench alone outside CI
+(``signoff sim signoff/column.toml fpn --seed 2``, circuits of commit 63b36ab), against 11.86 mV before the
+follower was widened.
+
+Knee margin and sensitivity
+---------------------------
+
+The knee margin is the column's reset level less the calibrated 1 nA level (the 0.45 V target). VREF cancels
+from it, so the search cannot move it: it is the feedback transistor's source-gate voltage at 1 nA less the
+follower's gate-source voltage, and it sets the 1 to 5 pA sensitivity, because the less of it there is, the
+more the feedback conducts below the knee. The lock's corners come from the run above, the others from the
+transfer and pixel_levels benches run once outside CI on the circuits of commit 63b36ab (doc/crossings.rst).
+Every corner run meets the goal of 22 mV/pA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - Sensitivity, 1 to 5 pA (mV/pA)
+     - Knee margin (mV)
+     - Select clip margin (mV)
+   * - tt
+     - 30.55
+     - 491
+     - 307.4
+   * - ss_cold
+     - 30.00
+     - 540
+     - 75.1
+   * - ff_hot
+     - 28.27
+     - 461
+     - 503.1
+   * - ss, 1.71 V, -40 C, low passives
+     - 29.96
+     - 540
+     - 75.1
+   * - ff, 1.71 V, 85 C
+     - 27.86
+     - 453
+     - 335.2
+   * - ff, 1.89 V, 85 C, high passives
+     - 28.28
+     - 461
+     - 503.1
+   * - ss, 1.71 V, 85 C
+     - 25.51
+     - 417
+     - 310.9
+   * - fs, 1.8 V, 27 C
+     - 27.30
+     - 393
+     - 364.3
+   * - sf, 1.8 V, 27 C
+     - 30.51
+     - 589
+     - 250.1
+
+CPU time
+--------
 
 .. list-table:: CPU time of each bench in that run (s); mismatch benches give the mean of their 30 samples
    :header-rows: 1
@@ -418,80 +494,80 @@ offset over its own 30 samples has a sigma of 2.59 mV, with 0.79 mV of kickback 
      - ff_hot
      - samples
    * - column
-     - 114
-     - 148
-     - 117
+     - 67
+     - 82
+     - 58
      -
    * - transfer
-     - 440
-     - 438
-     - 437
+     - 217
+     - 213
+     - 203
      -
    * - model (fits, model run and transfer deck)
-     - 483
-     - 448
-     - 438
+     - 256
+     - 262
+     - 252
      -
    * - model_alone
-     - 50
+     - 33
      -
      -
      -
    * - calibration
-     - 72
-     - 106
+     - 43
      - 59
-     - 72
+     - 37
+     - 40
    * - dark
-     - 25
-     - 26
-     - 26
-     - 35
+     - 13
+     - 14
+     - 12
+     - 15
    * - fpn
      -
      -
      -
-     - 29
+     - 14
    * - log_reference
-     - 25
-     - 44
-     - 28
-     - 29
+     - 13
+     - 12
+     - 13
+     - 16
    * - comparator_decision
      -
      -
      -
-     - 18
+     - 10
    * - vref_load
-     - 208
-     - 206
-     - 192
+     - 104
+     - 110
+     - 102
      -
    * - pixel_loop
-     - 44
-     - 97
-     - 33
+     - 25
+     - 50
+     - 17
      -
    * - noise (at 85 C)
+     - 2
      - 3
-     - 7
-     - 3
+     - 2
      -
    * - vref_loop
+     - 2
      - 3
-     - 6
-     - 3
+     - 2
      -
    * - ota_loop, pixel_levels
-     - 4
-     - 5
-     - 3
+     - 2
+     - 2
+     - 2
      -
    * - flow (on two cores)
-     - 174
+     - 116
      -
      -
      -
 
-The whole ``.ci/run`` took 24 min 49 s on 8 cores, of which the column's specification took 21 min 41 s. The
+The whole ``.ci/run`` took 14 min 7 s on 8 cores, of which the column's specification took 11 min 40 s. The
 logic bench, which has no corners, ran once in Icarus.

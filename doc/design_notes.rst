@@ -425,3 +425,14 @@ Fixed pattern held by the follower
    100 um follower, which is the feedback transistor's share with the rest of the pixel. Feedback fingers
    scaled to 0.7 um by 5.6 um and 1 um by 8 um read 11.0 and 10.8 mV with the 1 um follower. The follower
    carries most of the pattern, so the area went into it alone, and the feedback was left at its size.
+
+Model law bent by mobility reduction
+   With the device law I = I_s ln^2(1 + exp((V_SG - V_t)/(2 n U_T))) fitted without weights from 1 pA to
+   2 uA, the model's error against the transistors rose to 12.5, 13.8 and 12.7 mV at tt, ss_cold and
+   ff_hot. Above about 100 nA mobility reduction bends the feedback transistor's curve, so the fit took a
+   slope factor of 1.67 (99 mV a decade against the transistor's 130) and left an S-shaped residual of
+   17.3 mV around 1 nA. The law is now a cubic in the logarithm of the current about 1 nA, fitted by linear
+   least squares from 1 pA to 100 nA, whose slope factor rises with the current as the transistor's does.
+   Its residual fell to 2.2, 3.4 and 1.5 mV and the model's error to 3.54, 7.95 and 4.33 mV (CI run of
+   commit 40dea69). The knee is now taken where the gain of the frame-integrated FD level has halved,
+   which finds 7.44 pA at ss, 1.71 V, 85 C, where the settled level had found none.

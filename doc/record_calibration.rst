@@ -7,24 +7,24 @@ reference pixel at 1 nA. Each run holds the power-up search, one 1 nA frame and 
 column_logic, with its parameters fitted at that corner from the transistor netlists, the pixel and cds_amp
 extracted from their layouts and the other cells from their schematics.
 
-scripts/records.py wrote this calibration record in the records run at commit efadfdf (``make records``, which
-runs ``python3 scripts/records.py transfer temperature calibration``). The run took 6 min 17 s of wall time and
-11 min 53 s of CPU time on 2 cores.
+scripts/records.py wrote this calibration record in the records run at commit 40dea69 with uncommitted changes
+(``make records``, which runs ``python3 scripts/records.py transfer temperature calibration``). The run took 8
+min 18 s of wall time and 13 min 2 s of CPU time on 2 cores.
 
 ==========  ===============  =============  ====================  ==================  ===================  =================
 target (V)  tt code (ideal)  tt error (mV)  ss_cold code (ideal)  ss_cold error (mV)  ff_hot code (ideal)  ff_hot error (mV)
 ==========  ===============  =============  ====================  ==================  ===================  =================
-0.40        22 (22)          -6.05          44 (44)               -4.85               5 (5)                -2.30
-0.41        23 (23)          -6.53          45 (45)               -5.83               6 (6)                -2.30
-0.42        24 (24)          -7.01          46 (46)               -6.80               7 (7)                -2.31
-0.43        25 (25)          -7.49          47 (47)               -7.77               8 (8)                -2.31
-0.44        26 (26)          -7.97          48 (48)               -8.75               9 (9)                -2.31
-0.45        27 (27)          -8.45          50 (50)               -0.70               10 (10)              -2.32
-0.46        28 (28)          -8.93          51 (51)               -1.67               11 (11)              -2.32
-0.47        29 (29)          -9.41          52 (52)               -2.65               12 (12)              -2.32
-0.48        31 (31)          -0.38          53 (53)               -3.62               13 (13)              -2.33
-0.49        32 (32)          -0.86          54 (54)               -4.59               14 (14)              -2.33
-0.50        33 (33)          -1.34          55 (55)               -5.57               15 (15)              -2.33
+0.40        21 (21)          -8.31          44 (44)               -3.32               4 (4)                -7.08
+0.41        22 (22)          -8.79          45 (45)               -4.30               5 (5)                -7.08
+0.42        23 (23)          -9.27          46 (46)               -5.29               6 (6)                -7.09
+0.43        25 (25)          -0.23          47 (47)               -6.27               7 (7)                -7.09
+0.44        26 (26)          -0.71          48 (48)               -7.25               8 (8)                -7.09
+0.45        27 (27)          -1.19          49 (49)               -8.23               9 (9)                -7.09
+0.46        28 (28)          -1.67          51 (51)               -0.19               10 (10)              -7.09
+0.47        29 (29)          -2.15          52 (52)               -1.18               11 (11)              -7.10
+0.48        30 (30)          -2.63          53 (53)               -2.16               12 (12)              -7.10
+0.49        31 (31)          -3.11          54 (54)               -3.14               13 (13)              -7.10
+0.50        32 (32)          -3.59          55 (55)               -4.12               14 (14)              -7.10
 ==========  ===============  =============  ====================  ==================  ===================  =================
 
 The code is the one that the blanking search leaves, and the ideal code is the model's largest code whose
@@ -32,8 +32,8 @@ settled reference column lies below the target. The error is the model's settled
 searched code less the target. A truncating search leaves it between one step (about 10 mV) below the target and
 the comparator's offset above it.
 
-The searched code is the ideal code at every target and corner, and the largest reference error is -9.41 mV (tt
-at 0.47 V).
+The searched code is the ideal code at every target and corner, and the largest reference error is -9.27 mV (tt
+at 0.42 V).
 
 The specification's bounds at its 0.45 V target, 1 LSB of code error and 30 mV of reference error, are applied
 at every target, and a run beyond either is listed below as a fault.

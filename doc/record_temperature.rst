@@ -8,18 +8,18 @@ temp=T``, where 27 C is the tt corner itself). Every figure comes from the real-
 (model/column_model.sv) under column_logic, with its parameters fitted at that corner from the transistor
 netlists, the pixel and cds_amp extracted from their layouts and the other cells from their schematics.
 
-scripts/records.py wrote this temperature record in the records run at commit efadfdf (``make records``, which
-runs ``python3 scripts/records.py transfer temperature calibration``). The run took 6 min 17 s of wall time and
-11 min 53 s of CPU time on 2 cores.
+scripts/records.py wrote this temperature record in the records run at commit 40dea69 with uncommitted changes
+(``make records``, which runs ``python3 scripts/records.py transfer temperature calibration``). The run took 8
+min 18 s of wall time and 13 min 2 s of CPU time on 2 cores.
 
 ===============  =========  =================  ============================  ============  =============  ==========
 temperature (C)  knee (pA)  log reference (V)  1 nA less log reference (mV)  1-10 nA (mV)  searched code  ideal code
 ===============  =========  =================  ============================  ============  =============  ==========
--40              10.10      1.0082             0.0                           101.9         41             41
--10              8.59       0.9726             -0.0                          107.3         35             35
-27               6.74       0.9337             0.0                           113.4         27             27
-55               5.22       0.9016             0.0                           118.6         22             22
-85               2.96       0.8729             0.0                           125.3         16             16
+-40              12.31      1.0603             0.0                           112.5         41             41
+-10              11.11      1.0281             -0.0                          120.3         34             34
+27               9.73       0.9905             0.0                           127.2         27             27
+55               8.78       0.9653             0.0                           131.5         21             21
+85               8.25       0.9385             0.0                           135.2         16             16
 ===============  =========  =================  ============================  ============  =============  ==========
 
 The searched code is the one that the blanking search after the last frame leaves, and the ideal code is the

@@ -7,20 +7,20 @@ from the real-number model (model/column_model.sv) under column_logic, with its 
 from the transistor netlists, the pixel and cds_amp extracted from their layouts and the other cells from their
 schematics.
 
-scripts/records.py wrote this transfer record and record_transfer.csv in the records run at commit efadfdf
-(``make records``, which runs ``python3 scripts/records.py transfer temperature calibration``). The run took 6
-min 17 s of wall time and 11 min 53 s of CPU time on 2 cores.
+scripts/records.py wrote this transfer record and record_transfer.csv in the records run at commit 40dea69 with
+uncommitted changes (``make records``, which runs ``python3 scripts/records.py transfer temperature
+calibration``). The run took 8 min 18 s of wall time and 13 min 2 s of CPU time on 2 cores.
 
 ==============  =========  ============  ==============  ==================  ===============  =================  ===========  =================
 corner          knee (pA)  1-10 nA (mV)  10-100 nA (mV)  smallest step (mV)  between          above 100 nA (mV)  at 2 uA (V)  log reference (V)
 ==============  =========  ============  ==============  ==================  ===============  =================  ===========  =================
-tt              6.74       113.4         148.3           7.8                 1 pA to 1.26 pA  -0.5               1.3636       0.9337
-ss_cold         9.10       103.4         129.2           8.1                 1 pA to 1.26 pA  -0.5               1.4028       0.9575
-ff_hot          4.64       123.4         165.6           6.7                 1 pA to 1.26 pA  -0.5               1.3389       0.9252
-ss_cold_low_rc  9.11       103.4         129.1           8.1                 1 pA to 1.26 pA  -0.5               1.4023       0.9575
-ff_hot_low_vdd  4.22       123.3         165.5           6.6                 1 pA to 1.26 pA  -0.5               1.2837       0.8678
-ff_hot_high_rc  4.64       123.4         165.6           6.7                 1 pA to 1.26 pA  -0.5               1.3394       0.9251
-ss_hot_low_vdd  0.00       128.4         171.0           4.5                 1 pA to 1.26 pA  -0.7               1.2527       0.8180
+tt              9.73       127.2         148.5           7.9                 1 pA to 1.26 pA  -0.5               1.4176       0.9905
+ss_cold         11.62      113.3         116.1           7.9                 1 pA to 1.26 pA  11.0               1.3949       1.0177
+ff_hot          9.12       132.8         164.0           7.3                 1 pA to 1.26 pA  -0.5               1.3660       0.9856
+ss_cold_low_rc  11.62      113.3         116.0           7.9                 1 pA to 1.26 pA  11.0               1.3946       1.0176
+ff_hot_low_vdd  8.83       132.7         163.9           7.3                 1 pA to 1.26 pA  -0.5               1.3133       0.9284
+ff_hot_high_rc  9.11       132.9         164.0           7.3                 1 pA to 1.26 pA  -0.5               1.3665       0.9855
+ss_hot_low_vdd  7.44       137.9         169.5           6.9                 1 pA to 1.26 pA  -0.7               1.3091       0.8923
 ==============  =========  ============  ==============  ==================  ===============  =================  ===========  =================
 
 The slopes are the output change over the decade from 1 to 10 nA and from 10 to 100 nA. The smallest step is the
@@ -39,4 +39,4 @@ nA lies more than 10 mV from the log reference, the bound of the project's log_r
 Faults and failures
 -------------------
 
-- ss_hot_low_vdd: no knee: the pixel is logarithmic from the lowest current
+Every run completed, and no figure left the windows above.

@@ -26,76 +26,77 @@ double-sampling amplifier of gain one reads the column for the column-parallel A
 
 ## Results
 
-Every figure below comes from the `.ci/run` that was made on a clean clone of commit 3631452 with an empty
+Every figure below comes from the `.ci/run` that was made on a clean clone of commit 40dea69 with an empty
 HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
 every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors and
 capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and supply
 corner, and the mismatch rows over 30 samples at tt. Each of the three configurations ended SIGNOFF PASS, and the
-whole `.ci/run` took 24 min 49 s on 8 cores, 21 min 41 s of it in the column's specification. The datasheet
+whole `.ci/run` took 14 min 7 s on 8 cores, 11 min 40 s of it in the column's specification. The datasheet
 (doc/datasheet.rst) lists every row at each corner with its limit and margin, from the same run.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typical, function | column.span_mv | at least 300 mV | 672.9 | 681.6 | 670.5 |
-| monotonic | transfer.min_step_mv | at least 5 mV | 28.2 | 29.1 | 26.5 |
-| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 29.9 | (31.2) | (25.0) |
-| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.36 | 1.76 | 6.24 |
+| function_typical, function | column.span_mv | at least 300 mV | 737.9 | 741.9 | 734.0 |
+| monotonic | transfer.min_step_mv | at least 5 mV | 28.2 | 29.1 | 27.9 |
+| sensitivity | transfer.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 30.55 | | |
+| sensitivity_corners | transfer.sensitivity_mv_per_pa | at least 27 mV/pA | 30.55 | 30.00 | 28.27 |
+| reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.18 | 1.58 | 6.06 |
 | calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.18 | | |
-| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 582 | 579 | 587 |
+| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.15 | | |
+| dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 529 | 522 | 536 |
 | power | column.power_uw | at most 120 uW at tt | 66.5 | | |
-| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 11.86 | | |
+| fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 6.23 | | |
+| fpn_margin | fpn.output_mv, sigma of 30 samples | at most 10 mV | 6.23 | | |
 | amplifier_stability | ota_loop.phase_margin_deg | at least 60 deg | 85.0 | 89.7 | 83.3 |
-| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 55.8 | 54.1 | 57.8 |
-| model_agreement | model.error_mv | at most 20 mV | 12.5 | 13.8 | 12.7 |
+| pixel_loop_stability | pixel_loop.phase_margin_deg | at least 45 deg | 60.1 | 58.4 | 61.8 |
+| model_agreement | model.error_mv | at most 20 mV | 3.54 | 7.95 | 4.33 |
+| model_error | model.error_mv | at most 10 mV | 3.54 | 7.95 | 4.33 |
 | logic_bench, logic_checks, logic_reset | logic.failures, checks, reset_unknowns | 0, at least 64, 0 | 0, 22122, 0 | | |
 | flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | at least 0 ns | 2498.5, 0.169 | | |
 | flow_route | flow.route_violations | 0 | 0 | | |
 | search_powerup, search_blanking | column code less the ideal code | at most 1 LSB | 0, 0 | 0, 0 | 0, 0 |
-| select_clip_margin | pixel_levels.clip_margin_mv, after release | at least 50 mV | 330.2 | 98.6 | 523.6 |
-| release_step | dark.release_step_mv | at most 10 mV | 0.60 | 1.29 | 2.93 |
-| dark_drift | dark.dark_drift_mv, over a 1 ms dark frame | at most 10 mV | 0.06 | 0.05 | 1.13 |
-| hold_droop | column.hold_droop_mv | at most 1 mV | 0.33 | 0.27 | 0.58 |
+| select_clip_margin | pixel_levels.clip_margin_mv, after release | at least 50 mV | 307.4 | 75.1 | 503.1 |
+| release_step | dark.release_step_mv | at most 10 mV | 1.34 | 0.68 | 3.73 |
+| dark_drift | dark.dark_drift_mv, over a 1 ms dark frame | at most 10 mV | 0.05 | 0.05 | 1.11 |
+| hold_droop | column.hold_droop_mv | at most 1 mV | 0.35 | 0.28 | 0.58 |
 | vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.25 | 0.20 | 0.40 |
-| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.43 | -1.28 | -1.45 |
+| overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.44 | -1.20 | -1.47 |
 | reset_drop | vref_load.reset_drop_mv | at most 10 mV | 3.21 | 3.10 | 3.12 |
 | bright_search | vref_load.bright_search_error_lsb | at most 1 LSB | 0 | 0 | 0 |
 | vref_stability | vref_loop.phase_margin_deg | at least 60 deg | 83.1 | 87.7 | 80.8 |
 | vref_tracking | calibration.vref_tracking_mv | at most 10 mV | 0.25 | 0.25 | 0.43 |
-| reference_mismatch | calibration.ref_error_mv, each of 30 samples | at most 30 mV | 12.5 at worst | | |
+| reference_mismatch | calibration.ref_error_mv, each of 30 samples | at most 30 mV | 13.0 at worst | | |
 | code_mismatch | calibration.code_error_lsb, each of 30 samples | at most 1 LSB | 1 at worst | | |
 | comparator_offset_sigma | comparator_decision.offset_mv, sigma of 30 samples | at most 3 mV | 2.59 | | |
 | log_reference | log_reference.error_mv | at most 10 mV | 0.005 | 0.000 | 0.95 |
-| log_reference_mismatch (stretch) | log_reference.error_signed_mv, sigma of 30 samples | at most 17 mV | 14.7 | | |
+| log_reference_mismatch (stretch) | log_reference.error_signed_mv, sigma of 30 samples | at most 17 mV | 7.78 | | |
 | log_slope (stretch) | transfer.slope_1n_10n_mv | 65 to 100 mV | 130.2 | 110.3 | 135.0 |
-| model_sensitivity | model_alone.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 28.3 | | |
-
-The sensitivity in parentheses is printed by the transfer bench at ss_cold and ff_hot, where no row holds it.
+| model_sensitivity | model_alone.sensitivity_mv_per_pa | at least 25 mV/pA at tt | 30.24 | | |
 
 The stretch row log_slope is not met: the feedback transistor stays near threshold, because a device in weak
 inversion spreads its 1 nA source-gate voltage over the corners by more than the window between the lowest DAC
 tap at ff_hot and the select clip at ss_cold (see doc/design_review.rst, R18 and R27). It gates nothing. The
-figures that no row gates (slopes, sensitivity at ss_cold and ff_hot, knee, log reference and its hold, power at
-the other corners, the fitted feedback law, the CPU time of each bench) are in the datasheet. The whole-column run at tt below shows the power-up
-search, the log reference frame and its hold, the 1 pA frame, the blanking search and the 100 nA frame (`make
-column`).
+figures that no row gates (slopes, knee, knee margin, log reference and its hold, power at the other corners,
+the fitted feedback law, the CPU time of each bench) are in the datasheet. The whole-column run at tt below shows
+the power-up search, the log reference frame and its hold, the 1 pA frame, the blanking search and the 100 nA
+frame (`make column`).
 
 ![whole column at tt](doc/column_transient.png)
 
-The crossings of the specification's ranges were run once outside CI with each block's shortest bench
-(doc/crossings.rst), and the model's transfer record covers them too (doc/record_transfer.rst). The design's
-failures and their fixes are in doc/design_notes.rst, and the review's findings with the runs that cover them in
-doc/design_review.rst.
+The crossings of the specification's ranges were run once outside CI with each block's shortest bench, and the
+transfer deck at the crossings, fs and sf for the sensitivity and the knee margin, which meet the goal of
+22 mV/pA at every corner run, 25.5 mV/pA at the least (ss, 1.71 V, 85 C; doc/crossings.rst). The model's transfer
+record covers the crossings too (doc/record_transfer.rst). The design's failures and their fixes are in
+doc/design_notes.rst, and the review's findings with the runs that cover them in doc/design_review.rst.
 
-Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, were caught in that run: the
-select drawn without its deep n-well (select_clip_margin), one C1 unit wired to C2's plate (LVS of cds_amp), the
-follower drawn 11 um wide in the schematic and the layout (select_clip_margin at ss_cold, where the wider
-follower lifts the dark level towards the select's clip; it also takes the model's C_FD from 26.2 to 32.9 fF and
-its sensitivity at tt from 28.3 to 25.4 mV/pA, which still meets model_sensitivity), and az held one clock too
-long, so that the autozero opens after the reset is released (logic_bench). A fifth, added after that run, wires the
-same C1 unit to C2 in cds_amp's schematic and layout alike, so LVS still matches, and in signoff's fault run of it
-at commit 392a8b9 the model's sensitivity at tt, fitted to the extracted cds_amp, was 17.0 mV/pA against 28.3
-without it (model_sensitivity).
+Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, were caught in that run: the
+select drawn without its deep n-well (select_clip_margin), one C1 unit wired to C2's plate in the layout alone
+(LVS of cds_amp), the follower drawn 25 um wide in the schematic and the layout (select_clip_margin at ss_cold,
+where the wider follower lifts the dark level into the select's clip), az held one clock too long, so that the
+autozero opens after the reset is released (logic_bench), and one C1 unit wired to C2 in cds_amp's schematic and
+layout alike, so that LVS still matches and C1/C2 is 3/5 (model_sensitivity: the model, fitted to the patched
+extracted cds_amp, reads 18.1 mV/pA at tt in a model_alone run on a patched copy of commit 63b36ab, against
+30.2 mV/pA unpatched).
 
 `signoff/pending` is empty. signoff runs only the benches that a row reads, so the block benches `cds_amp_step`
 (in the column's configuration), `dac_codes`, `logic_cosim` and `vref_tracking` did not run in CI, and
@@ -105,7 +106,7 @@ without it (model_sensitivity).
 
 | cell | source | contents |
 |---|---|---|
-| pixel | xschem/pixel.sch, layout/pixel.tcl | a two-finger 2.5 um pfet_01v8 reset device to VREF whose fingers share their drain on FD, two 0.5 um by 4 um pfet_01v8 feedback fingers sharing the drain on FD, nfet_03v3_nvt follower (1 um by 0.9 um), four 5 um nfet_01v8 select fingers in an isolated p-well with the body on col, and a metal-1 compensation line beside FD (0.67 fF, in the extraction only) |
+| pixel | xschem/pixel.sch, layout/pixel.tcl | a two-finger 2.5 um pfet_01v8 reset device to VREF whose fingers share their drain on FD, two 0.5 um by 4 um pfet_01v8 feedback fingers sharing the drain on FD, nfet_03v3_nvt follower (2.5 um by 0.9 um), four 7.5 um nfet_01v8 select fingers in an isolated p-well with the body on col, and a metal-1 compensation line beside FD (0.67 fF, in the extraction only) |
 | row_driver | xschem/row_driver.sch | inverter pairs that buffer rst_b and sel for one pixel row, outside the pixel; the reset gate rises in 2 to 6 ns through a 5 um long pull-up, and an inverter one stage behind it drives the compensation line in antiphase |
 | column_bias | xschem/column_bias.sch | diode at the 1 uA bias input, 4 uA column load, 2 uA for the OTA, 1 uA each for the VREF buffer's tail and the comparator's preamplifier bias |
 | ota | xschem/ota.sch | two-stage Miller OTA with a PMOS (lvt) input pair, 14 uA, its bias through an RC filter of four long nfet_01v8 in series and 1.1 pF |
@@ -217,7 +218,7 @@ finger as a device of its own and the kit's model bins differ between a multi-fi
 
 | cell | area | configuration | row on the cell alone (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|
-| pixel | 263 um2 | signoff/pixel.toml | select clip margin after release 330.6 / 95.6 / 527.5 mV, at least 50 |
+| pixel | 295 um2 | signoff/pixel.toml | select clip margin after release 308.0 / 72.9 / 506.8 mV, at least 50 |
 | cds_amp | 6117 um2 | signoff/cds_amp.toml | gain 0.9974 / 0.9977 / 0.9971, from 0.99 to 1.01 |
 
 Both configurations check DRC in the KLayout and Magic decks, LVS and the extraction (capacitance only). The
@@ -231,26 +232,30 @@ column's configuration simulates both extracted netlists in every bench. The pic
 ## Real-number model
 
 model/column_model.sv models the column in real-number SystemVerilog for Icarus, driven by column_logic. The
-feedback transistor follows its law from weak to strong inversion, I = I_s ln^2(1 + exp((V_SG - V_t)/(2 n U_T))),
-with the specific current I_s, the threshold V_t and the slope factor n fitted to the pixel's block run at each
-corner. The command bench `model` fits its parameters from block runs at each corner, runs the model through the
-transfer sweep and compares it with the transistor transfer curve at the same corner, and the bench `model_alone`
-runs the same fit and model without the transfer deck (doc/column_model.rst). These figures come from the run
-above.
+feedback transistor's source-gate voltage is a cubic in the logarithm of its current about 1 nA,
+V_SG = V_1 + U_T (n l + m l^2/2 + q l^3/3) with l = ln(I/1 nA), so that its slope factor n + m l + q l^2 steepens
+from picoamperes to nanoamperes as the transistor's does. V_1, n, m and q are fitted by linear least squares to
+the pixel's block run from 1 pA to 100 nA at each corner, and the model inverts the law by Newton's method. The
+knee is where the gain of the FD level integrated over the frame has halved. The command bench `model` fits its
+parameters from block runs at each corner, runs the model through the transfer sweep and compares it with the
+transistor transfer curve at the same corner, and the bench `model_alone` runs the same fit and model without
+the transfer deck (doc/column_model.rst). These figures come from the run above.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model.error_mv (row model_agreement, at most 20 mV) | 12.5 | 13.8 | 12.7 |
-| model_alone.sensitivity_mv_per_pa (row model_sensitivity, at least 25 mV/pA at tt) | 28.3 | | |
-| model.knee_pa | 6.74 | 9.10 | 4.64 |
-| model.feedback_specific_na (I_s) | 48.1 | 72.2 | 39.3 |
-| model.feedback_threshold_v (V_t) | 0.877 | 1.026 | 0.760 |
-| model.feedback_slope (n) | 1.67 | 2.01 | 1.50 |
-| model.feedback_residual_mv, the law's largest error over the fitted points | 17.3 | 17.4 | 8.0 |
-| CPU time of the model bench (s) | 483 | 448 | 438 |
+| model.error_mv (rows model_agreement, at most 20 mV, and model_error, at most 10 mV) | 3.54 | 7.95 | 4.33 |
+| model_alone.sensitivity_mv_per_pa (row model_sensitivity, at least 25 mV/pA at tt) | 30.24 | | |
+| model.knee_pa | 9.73 | 11.62 | 9.12 |
+| model.feedback_voltage_v (V_1) | 0.708 | 0.856 | 0.592 |
+| model.feedback_slope (n) | 1.976 | 2.389 | 1.702 |
+| model.feedback_slope_rise (m) | 0.138 | 0.083 | 0.128 |
+| model.feedback_slope_curvature (q) | 0.0040 | -0.0122 | 0.0138 |
+| model.feedback_residual_mv, the law's largest error over the fitted points | 2.22 | 3.36 | 1.52 |
+| model.follower_residual_mv | 1.96 | 3.29 | 2.31 |
+| CPU time of the model bench (s) | 256 | 262 | 252 |
 
-The model's error against the transistors is mostly the law's residual: one slope factor cannot follow the
-feedback transistor's slope per decade, which steepens from picoamperes to nanoamperes.
+The model bench at ss, 1.71 V, 85 C, run outside CI, finds the knee at 7.44 pA with an error of 4.45 mV
+(doc/crossings.rst).
 
 ## Records
 
@@ -260,22 +265,22 @@ at each corner and temperature with the bench `model_fit` of benches/records.tom
 crossings' configuration, and reuses the fit for every model run there within one make run. It keeps two fits or
 model runs going at once, writes its record into doc/ with the command and commit that made it, and lists every
 run that failed and every figure that left its window. The target then exits non-zero. The committed records
-come from one run of `make records` at commit efadfdf, which took 6 min 17 s of wall time and 11 min 53 s of CPU
-time on a shared 8-core machine with 2 cores in use. The single targets were last timed at commit 365e496.
+come from one run of `make records` in the clean clone of commit 40dea69 after its `.ci/run` (the only change
+in it was the whole-column plot that `make column` redraws), which took 8 min 18 s of wall time and 13 min 2 s of
+CPU time with 2 cores in use, while a release run of signoff shared the machine. The single targets were last
+timed at commit 365e496.
 
 | target | writes | wall time | CPU time |
 |---|---|---|---|
 | `make record_transfer` | doc/record_transfer.rst and doc/record_transfer.csv: the held output at ten points a decade from 1 pA to 2 uA at tt, ss_cold, ff_hot and the four crossings, with each corner's knee, slopes, smallest step and output at 2 uA | 4 min 16 s (365e496) | 7 min 33 s |
 | `make record_temperature` | doc/record_temperature.rst: the knee, the log reference and the searched code at tt and 1.8 V at -40, -10, 27, 55 and 85 C | 2 min 21 s (365e496) | 4 min 5 s |
 | `make record_calibration` | doc/record_calibration.rst: the searched and ideal codes and the reference column's error at targets from 0.40 to 0.50 V at tt, ss_cold and ff_hot | 1 min 42 s (365e496) | 2 min 43 s |
-| `make records` | all three from one set of fits (11 fits in all) | 6 min 17 s (efadfdf) | 11 min 53 s |
+| `make records` | all three from one set of fits (11 fits in all) | 8 min 18 s (40dea69) | 13 min 2 s |
 
-The run exited non-zero for one figure outside its window: at ss_hot_low_vdd the model has no knee. The release
-step there is -0.7 mV, and at 85 C the feedback transistor's channel and its n-well junction carry about as
-much as the linear ramp of a picoampere, so the pixel is logarithmic from the lowest current. Every search at
-every corner and target lands on its ideal code, and the reference column stays within 9.4 mV under its target
-from 0.40 to 0.50 V. Over the other six corners the knee lies between 4.2 pA (ff_hot_low_vdd) and 9.1 pA
-(ss_cold), and from -40 to 85 C at tt it falls from 10.1 to 3.0 pA while the searched code falls from 41 to 16.
+Every run completed, and no figure left its window. Every search at every corner and target lands on its
+ideal code, and the reference column stays within 9.3 mV under its target from 0.40 to 0.50 V. Over the seven
+corners the knee lies between 7.44 pA (ss_hot_low_vdd) and 11.62 pA (ss_cold), and from -40 to 85 C at tt it
+falls from 12.3 to 8.3 pA while the searched code falls from 41 to 16.
 
 ## Datasheet plots
 
@@ -284,8 +289,9 @@ from 0.40 to 0.50 V. Over the other six corners the knee lies between 4.2 pA (ff
 scripts/datasheet_table.py. It reads the results that `signoff run signoff/column.toml` leaves in
 build/signoff/column (the model bench's points, the column bench's code sweep and its raw file at tt, the noise
 bench at 85 C and the table of values) and doc/record_transfer.csv, and stops with a message when any of them is
-missing or garbled. The committed plots and table were drawn from the run named under Results, whose transistor
-figures come from the extracted pixel and cds_amp with the other cells from their schematics.
+missing or garbled. The committed plots and table were drawn from the release run of signoff/column.toml that followed the run
+named under Results in the same clone and printed the same figures, and from the records above. Their
+transistor figures come from the extracted pixel and cds_amp with the other cells from their schematics.
 
 ![transfer curve, transistors and model](doc/transfer_model_transistors.png)
 
@@ -299,7 +305,7 @@ figures come from the extracted pixel and cds_amp with the other cells from thei
 
 ## Release
 
-`signoff run --release` was run on each configuration in the clean clone of commit 3631452, after its `.ci/run`.
+`signoff run --release` was run on each configuration in the clean clone of commit 40dea69, after its `.ci/run`.
 Their last lines were:
 
 ```

@@ -191,12 +191,17 @@ module column_model #(
     return 0;
   endfunction
 
+  // FD held in reset, a photocurrent's drop across the reset switch below VREF
+  function automatic real reset_fd(input real current);
+    return vref - current * RESET_RESISTANCE;
+  endfunction
+
   // FD at the end of an integration with a steady photocurrent, from the released reset level
   function automatic real integrated_fd(input real current, input real integration_time);
     real node;
     real elapsed;
     real step;
-    node = vref - current * RESET_RESISTANCE + RELEASE_STEP;
+    node = reset_fd(current) + RELEASE_STEP;
     elapsed = 0.0;
     while (elapsed < integration_time) begin
       step = integration_time - elapsed < TIME_STEP ? integration_time - elapsed : TIME_STEP;
@@ -257,9 +262,9 @@ module column_model #(
     now = $realtime * 1e-9;
     while (now > state_time) begin
       step = now - state_time < TIME_STEP ? now - state_time : TIME_STEP;
-      if (main_reset) fd = vref - main_current * RESET_RESISTANCE;
+      if (main_reset) fd = reset_fd(main_current);
       else fd = integrate(fd, main_current, step);
-      if (reference_reset) reference_fd = vref - reference_current * RESET_RESISTANCE;
+      if (reference_reset) reference_fd = reset_fd(reference_current);
       else reference_fd = integrate(reference_fd, reference_current, step);
       state_time += step;
     end
@@ -310,8 +315,8 @@ module column_model #(
     main_current = photocurrent;
     reference_current = reference_photocurrent;
     if (!$isunknown(code)) vref = dac_vref(code);
-    if (main_reset) fd = vref - main_current * RESET_RESISTANCE;
-    if (reference_reset) reference_fd = vref - reference_current * RESET_RESISTANCE;
+    if (main_reset) fd = reset_fd(main_current);
+    if (reference_reset) reference_fd = reset_fd(reference_current);
     update_levels();
   end
 

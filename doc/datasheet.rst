@@ -433,7 +433,8 @@ The knee margin is the column's reset level less the calibrated 1 nA level (the 
 from it, so the search cannot move it: it is the feedback transistor's source-gate voltage at 1 nA less the
 follower's gate-source voltage, and it sets the 1 to 5 pA sensitivity, because the less of it there is, the
 more the feedback conducts below the knee. The lock's corners come from the run above, the others from the
-transfer and pixel_levels benches run once outside CI on the circuits of commit 63b36ab (doc/crossings.rst).
+transfer and pixel_levels benches run once outside CI on the circuits of commit 63b36ab (doc/crossings.rst),
+all with the pixel and cds_amp extracted and the other cells from their schematics.
 Every corner run meets the goal of 22 mV/pA.
 
 .. list-table::

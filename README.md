@@ -95,8 +95,8 @@ select drawn without its deep n-well (select_clip_margin), one C1 unit wired to 
 where the wider follower lifts the dark level into the select's clip), az held one clock too long, so that the
 autozero opens after the reset is released (logic_bench), and one C1 unit wired to C2 in cds_amp's schematic and
 layout alike, so that LVS still matches and C1/C2 is 3/5 (model_sensitivity: the model, fitted to the patched
-extracted cds_amp, reads 18.1 mV/pA at tt in a model_alone run on a patched copy of commit 63b36ab, against
-30.2 mV/pA unpatched).
+extracted cds_amp, read 18.15 mV/pA at tt in the fault run of the release run of commit 40dea69 named under
+Release, against 30.24 mV/pA unpatched).
 
 `signoff/pending` is empty. signoff runs only the benches that a row reads, so the block benches `cds_amp_step`
 (in the column's configuration), `dac_codes`, `logic_cosim` and `vref_tracking` did not run in CI, and

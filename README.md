@@ -33,6 +33,9 @@ capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken a
 corner, and the mismatch rows over 30 samples at tt. Each of the three configurations ended SIGNOFF PASS, and the
 whole `.ci/run` took 14 min 7 s on 8 cores, 11 min 40 s of it in the column's specification. The datasheet
 (doc/datasheet.rst) lists every row at each corner with its limit and margin, from the same run.
+A second `.ci/run` on a clean clone of commit a29b9a1, made after a change to the model's code that moves none of
+its results, printed the same figure at every row and corner, ended SIGNOFF PASS in each configuration and took
+16 min 35 s, 14 min 6 s of it in the column's specification.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -228,7 +228,8 @@ every half clock.
 
 A pixel's select and reset never move on the edge where smp falls, because the column's step would reach the
 held output through C1's switch. The ADC converts out while main_valid or reference_valid is high. Each window
-lasts 19.5 clocks and closes half a clock before the edge that starts the next sample.
+lasts 19.5 clocks and closes half a clock before the edge that starts the next sample. Above 100 nA the held
+main sample can droop by more than 1 mV over its window at ff_hot.
 
 Transfer
 --------
@@ -333,7 +334,8 @@ Every figure of this section comes from the ``.ci/run`` made on a clean clone of
 HOME, with the seeds that signoff fixes. The pixel and cds_amp are simulated from their extracted layouts and
 every other cell from its schematic. tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.71 V, -40 C with high resistors
 and capacitors; ff_hot is ff, 1.89 V, 85 C with low ones. The noise rows are taken at 85 C at each process and
-supply corner, and the mismatch rows over 30 samples at tt. The margin is the distance from the figure to its
+supply corner, and the mismatch rows over 30 samples at tt. The dark offset is taken against the column's own
+VCM, and the mismatch of the VCM divider adds to out itself. The margin is the distance from the figure to its
 limit, positive inside it. The table is written by ``make datasheet`` (scripts/datasheet_table.py) from the
 values of the release run of the column's configuration made in the same clone after it, which printed the same
 figures as that run at every row and corner.
@@ -386,7 +388,7 @@ other cells from their schematics, and those of the model from the model bench.
      - 0.24
      - 0.23
      - 0.58
-   * - change of the held main sample over the blanking search (mV)
+   * - change of the held main sample over the blanking search (1 pA and 100 nA frames, mV)
      - 0.35
      - 0.28
      - 0.37

@@ -5,7 +5,8 @@ The column plan was read against the specification by reviewers who had no part 
 by hand from the kit's model cards. A second reading added cases 2.1 and 2.2. R33 to R42 come from a later
 review of the signed-off column, run again at further corners and over mismatch, and of the plan's layout and
 modes, and R43 to R47 from a review of its margins, with the same decks at nine more corners and the
-calibration over 60 mismatch samples at ss_cold and ff_hot. The table keeps each finding with its severity,
+calibration over 60 mismatch samples at ss_cold and ff_hot. R48 comes from a reading of the documents
+against those runs. The table keeps each finding with its severity,
 the fix or the reason for none, and the bench figure that covers it. Figures named here are printed by the benches of ``signoff/column.toml``; the results
 themselves are in the README.
 
@@ -375,4 +376,10 @@ testbenches of the reviewer's own in Icarus and a synthesis in Yosys. Every cont
      - None. A capacitor in the schematic would enter LVS, and one beside the column's wire loads would stay
        in the extracted runs and double the correction. The schematic's note states the coupling, and every
        bench simulates the pixel's extraction.
+     - None needed
+   * - R48
+     - The documents gave hold_droop without its frames, which hold no light above 100 nA, and dark_offset
+       without its reference, the column's own VCM.
+     - Misleads a user
+     - The README and the datasheet name both.
      - None needed

@@ -45,7 +45,7 @@ its results, printed the same figure at every row and corner, ended SIGNOFF PASS
 | sensitivity_corners | transfer.sensitivity_mv_per_pa | at least 27 mV/pA | 30.55 | 30.00 | 28.27 |
 | reference_accuracy | calibration.ref_error_mv | at most 30 mV | 0.18 | 1.58 | 6.06 |
 | calibration_code | calibration.code_error_lsb | at most 1 LSB | 0 | 0 | 0 |
-| dark_offset | dark.offset_mv, sigma of 30 samples | at most 3 mV | 0.15 | | |
+| dark_offset | dark.offset_mv, out less the column's own VCM, sigma of 30 samples | at most 3 mV | 0.15 | | |
 | dark_noise | noise.output_uv at 85 C, a .noise estimate | at most 800 uV rms | 529 | 522 | 536 |
 | power | column.power_uw | at most 120 uW at tt | 66.5 | | |
 | fpn_10na (stretch) | fpn.output_mv, sigma of 30 samples | at most 12 mV | 6.23 | | |
@@ -61,7 +61,7 @@ its results, printed the same figure at every row and corner, ended SIGNOFF PASS
 | select_clip_margin | pixel_levels.clip_margin_mv, after release | at least 50 mV | 307.4 | 75.1 | 503.1 |
 | release_step | dark.release_step_mv | at most 10 mV | 1.34 | 0.68 | 3.73 |
 | dark_drift | dark.dark_drift_mv, over a 1 ms dark frame | at most 10 mV | 0.05 | 0.05 | 1.11 |
-| hold_droop | column.hold_droop_mv | at most 1 mV | 0.35 | 0.28 | 0.58 |
+| hold_droop | column.hold_droop_mv, log reference and the 1 pA and 100 nA frames | at most 1 mV | 0.35 | 0.28 | 0.58 |
 | vref_droop | vref_load.vref_droop_mv | at most 2 mV | 0.25 | 0.20 | 0.40 |
 | overrange | vref_load.overrange_min_step_mv | at least -2 mV | -1.44 | -1.20 | -1.47 |
 | reset_drop | vref_load.reset_drop_mv | at most 10 mV | 3.21 | 3.10 | 3.12 |

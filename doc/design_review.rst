@@ -6,7 +6,7 @@ by hand from the kit's model cards. A second reading added cases 2.1 and 2.2. R3
 review of the signed-off column, run again at further corners and over mismatch, and of the plan's layout and
 modes, and R43 to R47 from a review of its margins, with the same decks at nine more corners and the
 calibration over 60 mismatch samples at ss_cold and ff_hot. R48 comes from a reading of the documents
-against those runs. The table keeps each finding with its severity,
+against the benches behind their figures. The table keeps each finding with its severity,
 the fix or the reason for none, and the bench figure that covers it. Figures named here are printed by the benches of ``signoff/column.toml``; the results
 themselves are in the README.
 
